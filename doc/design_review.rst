@@ -1,0 +1,77 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   findings against the plan and their cover
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was worked through by hand, case by case, before any circuit was drawn. Each finding below names the failing case, how serious it is, the fix that the design carries and the run that covers it. A cover that needs a part not built yet names that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A half-step unit that is on during the search only moves the decision thresholds, so the trimmed output stays between 0 and one step above 0.35 V (up to 100 mV at ff, 70 C with DNL and offset).
+     - risks cal_residual
+     - The half-step unit is switched by done, after the last decision, in the circuit (half input of hoap_idac, buffered from done in hoap_afe) and in the model.
+     - channel at four ambients and three corners (rows cal_residual and channel_corners). The model sweep of the ambient in 1 nA steps comes with the model.
+   * - R2
+     - A DAC unit sized for 3 sigma of DNL fails one set of 30 fixed samples with 8 % to 26 % probability at ss, 0 C.
+     - risks dac_dnl
+     - Units sized for sigma_u of at most 1.57 % at ss, 0 C, at least 1 um wide, each a separate instance.
+     - dac_dnl with 30 samples at ss_1v08_0c. The 300-sample run outside CI is still to be recorded.
+   * - R3
+     - With the NMOS bulk at vss the weak-inversion current is U_T ln K / R_b, not n U_T ln K / R_b, so a 47 kohm R_b leaves the DAC full scale short at ss, 0 C.
+     - minor
+     - R_b is one unit of the R_f string (45.5 kohm), chosen from simulation because the pair runs in moderate inversion.
+     - bias_startup prints I_B beside U_T ln4 / R_b, with R_b read from a replica at the corner.
+   * - R4
+     - A bias stuck at zero current is also within 10 % of its final value, so settle_us and istart_na both read 0.
+     - risks bias_settle
+     - bias_startup judges the final currents against U_T ln4 / R_b and prints the whole run length when the reference current ends below half of it.
+     - bias_startup at three corners; the planted start-up fault is still open in signoff/pending.
+   * - R5
+     - Code 35 cancels 3.5 uA only at tt; at ff it rails the output and PSRR is read from a saturated amplifier.
+     - minor (stretch row)
+     - tia_psrr runs its own dc search at each corner and prints the code and the dc level of out.
+     - tia_psrr at three corners.
+   * - R6
+     - The noise budget left out the half-step unit, the capacitive term and the dark current's shot noise.
+     - minor
+     - tia_noise runs with the half-step unit on and adds the dark current's shot noise. It prints the feedback network's own noise beside sqrt(4 k T / R_f).
+     - tia_noise at three corners.
+   * - R7
+     - Recovery of pd from the forward clamp takes about 18 us, not 10 us, of the 78 us trial.
+     - minor
+     - The photodiode model fixes its clamp near -0.55 V.
+     - channel at the MSB threshold at ss, as a crossing run outside CI (not yet recorded).
+   * - R8
+     - The loop load left out C_in, the C_f bottom plates, the R_f substrate capacitance and the second-stage drain.
+     - minor
+     - The schematic carries the bottom plates and routing as wire loads, and a 15 kohm nulling resistor.
+     - tia_loop at three corners with the comparator, 2 pF and the DAC in place (schematic until the core is drawn).
+   * - S1
+     - With the OTA output and the feedback network joined inside hoap_core, a double injection at the out pin cannot break the loop of the extracted core.
+     - blocks pm
+     - hoap_core brings out the OTA output (out) and the far end of the feedback network (fb) as separate ports, joined in hoap_afe.
+     - tia_loop injects between out and fb of hoap_core.
+   * - S2
+     - A dead or weak start-up branch passes both start-up rows, because the supply ramp alone starts the core.
+     - risks the start-up claim
+     - A second start-up bench holds the core in its zero-current state at a steady supply and releases it.
+     - bias_restart (row bias_restart of this project) at three corners. The planted unconnected branch is still open in signoff/pending.
+   * - S3
+     - Settling judged against the formula passes a bias that is still 17 % below its real final value, and never looks at pbias.
+     - risks bias_settle
+     - Both the reference current and the supply current of hoap_core, which the pbias mirrors dominate, are judged against their means over the last 10 us of a 100 us run; the half-of-formula check stays for a dead bias.
+     - bias_startup and bias_restart at three corners.

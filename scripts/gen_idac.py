@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# gen_idac.py   Types out the hoap_idac current DAC schematic
+# -----------------------------------------------------------------------------
+
+import argparse
+from pathlib import Path
+
+# =============================================================================
+# Sizes
+# =============================================================================
+
+SOURCE_W, SOURCE_L = "1u", "40u"
+HALF_W, HALF_L = "1u", "80u"
+CASCODE_W, CASCODE_L = "2u", "0.5u"
+SWITCH_W, SWITCH_L = "0.5u", "0.13u"
+REFERENCE_UNITS = 10
+
+BITS = [5, 4, 3, 2, 1, 0]
+
+# wire loads, fF
+IDAC_WIRE = 50
+GATE_WIRE = 40
+CASCODE_WIRE = 40
+DRIVE_WIRE_BASE = 10
+DRIVE_WIRE_PER_UNIT = 1.5
+
+PORTS = [("iopin", "vdd"), ("iopin", "vss"), ("opin", "idac"), ("iopin", "ibdac"),
+         *(("ipin", f"d{bit}") for bit in BITS), ("ipin", "half")]
+
+NOTES = [
+    "Unit sources: W/L = 1u/40u, one instance each, never m > 1, because copies made with m share one mismatch draw.",
+    "L = 40u keeps gm/Id near 7 (strong inversion), for sigma_u of 0.44 % at 82 nA, ss, 0 C against 1.57 %,",
+    "and for the half unit's noise (0.11 pA/rtHz at 1 kHz, ff) against 0.14. W = 1u keeps the 4 nm width draw at 0.4 %.",
+    "Half unit: W/L = 1u/80u, the unit's overdrive at half its current, so I_B/20.",
+    "Reference: 10 unit cells in parallel, diode-connected at ibdac, so one unit carries I_B/10.",
+    "Cascodes: W/L = 2u/0.5u in weak inversion. Their gates share the source gate line, so the cascode needs no bias branch.",
+    "The gap between the two gate-source voltages (0.25 V at ss, 0 C) sets the source's drain-source voltage,",
+    "the same in the reference and in every unit, and leaves the cascode in saturation up to about vdd - 0.35 V at the output.",
+    "Steering switches: W/L = 0.5u/0.13u PMOS per unit, gate at 0 V when on. A low bit steers its units to vss,",
+    "so the supply current does not change with code. Two kit inverters per bit give d_n (output switches) and d_p (dump switches).",
+    "Wire loads (cparasitic): idac bus 50 fF, gate and cascode lines 40 fF each, drive lines 10 fF + 1.5 fF per unit.",
+]
+
+# =============================================================================
+# Schematic text
+# =============================================================================
+
+PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
+INVERTER = "sg13g2_stdcells/sg13g2_inv_1.sym"
+WIRE_LOAD = "sg13g2_pr/cap_cpara.sym"
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = []
+        self.labels = 0
+
+    def text(self, words, x, y, size=0.3):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def port(self, kind, name, x, y):
+        self.lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name=p_{name} lab={name}}}")
+
+    def label(self, x, y, net, flip=False):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {int(flip)} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
+
+    def wire(self, x1, y1, x2, y2, net):
+        self.lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
+
+    def pmos(self, name, x, y, drain, gate, source, w, l):
+        self.lines.append(f"C {{{PMOS}}} {x} {y} 0 0 {{name={name} l={l} w={w} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}}")
+        self.label(x - 20, y, gate)
+        self.label(x + 20, y, "vdd", flip=True)
+        return (x + 20, y + 30, drain), (x + 20, y - 30, source)
+
+    def inverter(self, name, x, y, net_in, net_out):
+        self.lines.append(f"C {{{INVERTER}}} {x} {y} 0 0 {{name={name} VDD=vdd VSS=vss prefix=sg13g2_ }}")
+        self.label(x - 40, y, net_in)
+        self.label(x + 40, y, net_out, flip=True)
+
+    def wire_load(self, name, x, y, net, farads):
+        self.lines.append(f"C {{{WIRE_LOAD}}} {x} {y} 0 0 {{name={name} model=cparasitic C={farads:g}f spiceprefix=X}}")
+        self.label(x, y - 30, net)
+        self.label(x, y + 30, "vss")
+
+    def cell(self, suffix, x, y, w, l, steer_on=None, steer_off=None, out="idac"):
+        """Source, cascode and, where steered, the output and dump switches, joined by wires."""
+        middle, steer = f"mid_{suffix}", f"steer_{suffix}" if steer_on else "ibdac"
+        (dx, dy, _), (_, sy, _) = self.pmos(f"Msource_{suffix}", x, y, middle, "ibdac", "vdd", w, l)
+        self.label(x + 20, sy, "vdd", flip=True)
+        (cx, cy, _), (_, csy, _) = self.pmos(f"Mcascode_{suffix}", x, y + 100, steer, "ibdac", middle, CASCODE_W, CASCODE_L)
+        self.wire(dx, dy, dx, csy, middle)
+        self.label(dx, dy, middle, flip=True)
+        if not steer_on:
+            self.label(cx, cy, "ibdac", flip=True)
+            return
+        self.label(cx, cy, steer, flip=True)
+        self.wire(cx, cy, cx, cy + 20, steer)
+        self.wire(cx, cy + 20, cx, cy + 40, steer)
+        self.wire(cx, cy + 20, cx + 100, cy + 20, steer)
+        self.wire(cx + 100, cy + 20, cx + 100, cy + 40, steer)
+        (ox, oy, _), _ = self.pmos(f"Moutput_{suffix}", x, y + 200, out, steer_on, steer, SWITCH_W, SWITCH_L)
+        self.label(ox, oy, out, flip=True)
+        (ux, uy, _), _ = self.pmos(f"Mdump_{suffix}", x + 100, y + 200, "vss", steer_off, steer, SWITCH_W, SWITCH_L)
+        self.label(ux, uy, "vss", flip=True)
+
+
+def schematic():
+    sheet = Sheet()
+    rule = "-" * 72
+    sheet.text(f"{rule}\nhoap_idac.sch   6-bit current DAC, generated by scripts/gen_idac.py\n{rule}", -400, -700, 0.4)
+
+    # ports
+    for index, (kind, name) in enumerate(PORTS):
+        sheet.port(kind, name, -400, -500 + 40 * index)
+
+    # sizing notes
+    sheet.text("\n".join(NOTES), 400, -700, 0.3)
+
+    # reference
+    sheet.text("reference, 10 units, diode-connected at ibdac", 400, -330)
+    for index in range(REFERENCE_UNITS):
+        sheet.cell(f"ref{index}", 400 + 200 * index, -200, SOURCE_W, SOURCE_L)
+
+    # wire loads
+    sheet.wire_load("Cidac", 2600, -200, "idac", IDAC_WIRE)
+    sheet.wire_load("Cgate", 2800, -200, "ibdac", GATE_WIRE)
+    sheet.wire_load("Ccascode", 3000, -200, "ibdac", CASCODE_WIRE)
+
+    # binary-weighted units, one row per bit
+    unit, row = 0, 0
+    groups = [(f"d{bit}", 2 ** bit, SOURCE_L) for bit in BITS] + [("half", 1, HALF_L)]
+    for bit, count, length in groups:
+        y = 200 + 500 * row
+        sheet.text(f"{bit}: {count} unit{'s' * (count > 1)}" if bit != "half" else "half: one half unit, I_B/20", -400, y - 130)
+        sheet.inverter(f"x{bit}_n", -300, y, bit, f"{bit}_n")
+        sheet.inverter(f"x{bit}_p", -300, y + 100, f"{bit}_n", f"{bit}_p")
+        farads = DRIVE_WIRE_BASE + DRIVE_WIRE_PER_UNIT * count
+        sheet.wire_load(f"C{bit}_n", -100, y + 250, f"{bit}_n", farads)
+        sheet.wire_load(f"C{bit}_p", 0, y + 250, f"{bit}_p", farads)
+        for index in range(count):
+            suffix = "half" if bit == "half" else f"u{unit}"
+            sheet.cell(suffix, 200 + 250 * index, y, SOURCE_W, length, f"{bit}_n", f"{bit}_p")
+            unit += bit != "half"
+        row += 1
+
+    header = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    return header + "\n".join(sheet.lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write xschem/hoap_idac.sch")
+    parser.add_argument("--output", default=Path(__file__).resolve().parent.parent / "xschem" / "hoap_idac.sch", type=Path)
+    arguments = parser.parse_args()
+    arguments.output.write_text(schematic())
+
+
+if __name__ == "__main__":
+    main()

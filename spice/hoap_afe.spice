@@ -1,0 +1,58 @@
+* -----------------------------------------------------------------------------
+* hoap_afe.spice   Hoap analog channel, hand-written
+* -----------------------------------------------------------------------------
+
+.include ../build/netlist/hoap_core.spice
+.include ../build/netlist/hoap_idac.spice
+.include ../build/netlist/hoap_comparator.spice
+
+.subckt hoap_afe vdd vss pd vref out code5 code4 code3 code2 code1 code0 done clkc cmp
+
+* =============================================================================
+* Signal path
+* =============================================================================
+
+* transimpedance core, OTA output and feedback joined here
+xcore vdd vss pd vref out out ibdac hoap_core
+
+* ambient cancelling DAC into the photodiode node
+xdac vdd vss pd ibdac d5 d4 d3 d2 d1 d0 half hoap_idac
+
+* comparator, out against vref
+xcmp vdd vss out vref clk_cmp cmp_latch hoap_comparator
+
+* =============================================================================
+* Digital crossings
+* =============================================================================
+
+* code and half-step enable from the logic
+xbuf5    d5      code5     vdd vss sg13g2_buf_1
+xbuf4    d4      code4     vdd vss sg13g2_buf_1
+xbuf3    d3      code3     vdd vss sg13g2_buf_1
+xbuf2    d2      code2     vdd vss sg13g2_buf_1
+xbuf1    d1      code1     vdd vss sg13g2_buf_1
+xbuf0    d0      code0     vdd vss sg13g2_buf_1
+xbufhalf half    done      vdd vss sg13g2_buf_1
+
+* comparator clock in, decision out
+xbufclk  clk_cmp clkc      vdd vss sg13g2_buf_1
+xbufcmp  cmp     cmp_latch vdd vss sg13g2_buf_1
+
+* =============================================================================
+* Estimated wire loads
+* =============================================================================
+
+xwire_out   out       vss cparasitic C=80f
+xwire_ibdac ibdac     vss cparasitic C=50f
+xwire_pd    pd        vss cparasitic C=50f
+xwire_d5    d5        vss cparasitic C=15f
+xwire_d4    d4        vss cparasitic C=15f
+xwire_d3    d3        vss cparasitic C=15f
+xwire_d2    d2        vss cparasitic C=15f
+xwire_d1    d1        vss cparasitic C=15f
+xwire_d0    d0        vss cparasitic C=15f
+xwire_half  half      vss cparasitic C=15f
+xwire_clk   clk_cmp   vss cparasitic C=15f
+xwire_cmp   cmp_latch vss cparasitic C=10f
+
+.ends hoap_afe
