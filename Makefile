@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 SHELL      := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST    := build/netlist
@@ -49,8 +50,17 @@ build/rtl/sar_tb.vvp: tests/sar_tb.sv rtl/hoap_sar.sv
 channel: all
 	signoff sim $(SIGNOFF) channel --corner tt_1v20_27c -j $(JOBS)
 
-test: all
-	signoff run $(SIGNOFF) -j $(JOBS)
+# own tests first, then every configuration in signoff/ whole
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: all build/rtl/sar_tb.vvp
+	python3 tests/test_dnl.py
+	vvp -n build/rtl/sar_tb.vvp | tee build/rtl/sar_tb.log
+	@grep -qx 'failures = 0' build/rtl/sar_tb.log || { echo "sar_tb: logic test failed"; exit 1; }
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -16,5 +16,5 @@ xpd    pd 0 photodiode iamb=0
 
 * replica of R_b for the expected current U_T ln4 / R_b at this corner
 Vrtest rtest 0 dc 0.1
-Xrrep  rtest 0 0 rppd w=1u l=175.6u
+Xrrep  rtest 0 0 rppd w=1u l=162u
 Btemp  celsius 0 v=temper

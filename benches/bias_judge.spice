@@ -16,13 +16,13 @@ meas tran temp_c avg v(celsius) from=90u to=100u
 let rb_ohm = 0.1 / abs(i(vrtest)[length(time) - 1])
 
 let ib_expected = 1.380649e-23 * (temp_c + 273.15) / 1.602177e-19 * ln(4) / rb_ohm
-let outside = (abs(ibdac - ib_final) > 0.1 * abs(ib_final)) + (abs(icore - icore_final) > 0.1 * abs(icore_final))
-let late = (outside > 0) * (time > tstart) * time
+let outside = (abs(ibdac - ib_final) gt 0.1 * abs(ib_final)) + (abs(icore - icore_final) gt 0.1 * abs(icore_final))
+let late = (outside gt 0) * (time gt tstart) * time
 let settle = vecmax(late) - tstart
-if settle < 0
+if settle lt 0
   let settle = 0
 end
-if ib_final < 0.5 * ib_expected
+if ib_final lt 0.5 * ib_expected
   let settle = tend
 end
 

@@ -9,9 +9,10 @@ Hoap bias_restart: bias start from the zero-current state at a steady supply
 Vdd    vdd    0    {vdd}
 .include bias_circuit.spice
 
-* The operating point is held in the zero-current state, so only the start-up
-* branch can move the core once the transient begins.
-.ic v(xcore.xbias.pbias)={vdd} v(xcore.xbias.vnc)=0 v(xcore.xbias.vn)=0
+* The NMOS gates are held at vss for the operating point, the zero-current
+* state, so only the start-up branch can move the core once the transient
+* begins.
+.ic v(xcore.xbias.vnc)=0 v(xcore.xbias.vn)=0
 
 .option method=gear reltol=1e-4
 

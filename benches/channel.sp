@@ -53,7 +53,7 @@ meas tran b1 find v(c1) at=940u
 meas tran b0 find v(c0) at=940u
 
 let level = vecmax(v(done))
-let code = 32 * (b5 > level / 2) + 16 * (b4 > level / 2) + 8 * (b3 > level / 2) + 4 * (b2 > level / 2) + 2 * (b1 > level / 2) + (b0 > level / 2)
+let code = 32 * (b5 gt level / 2) + 16 * (b4 gt level / 2) + 8 * (b3 gt level / 2) + 4 * (b2 gt level / 2) + 2 * (b1 gt level / 2) + (b0 gt level / 2)
 let t_done_us = tdone * 1e6
 let vout_err_mv = abs(vtrim - 0.35) * 1000
 let zt_pulse_kohm = (vpulse - vtrim) / 0.5e-6 / 1000

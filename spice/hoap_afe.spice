@@ -2,10 +2,6 @@
 * hoap_afe.spice   Hoap analog channel, hand-written
 * -----------------------------------------------------------------------------
 
-.include ../build/netlist/hoap_core.spice
-.include ../build/netlist/hoap_idac.spice
-.include ../build/netlist/hoap_comparator.spice
-
 .subckt hoap_afe vdd vss pd vref out code5 code4 code3 code2 code1 code0 done clkc cmp
 
 * =============================================================================

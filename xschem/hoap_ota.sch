@@ -11,12 +11,12 @@ T {Stage one is non-inverting from inp to x, so out follows inp.
 Both current sources mirror the 7/2 diode of hoap_bias.} -40 -460 0 0 0.3 0.3 {}
 
 T {Tail} 0 -380 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -320 0 0 {name=MT l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -320 0 0 {name=MT l=8u w=28u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -350 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 280 -320 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 320 -290 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 320 -320 0 0 {name=l4 lab=vdd}
-T {14/2: 2 x the bias diode, 2 uA, V_SD,sat 0.1 V} 340 -340 0 0 0.2 0.2 {}
+T {28/8: 2 x the bias diode, 2 uA, V_SD,sat 0.1 V} 340 -340 0 0 0.2 0.2 {}
 
 T {Input pair} 0 -240 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -180 0 1 {name=M1A l=4u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -45,12 +45,12 @@ C {lab_pin.sym} 420 -40 0 0 {name=l20 lab=vss}
 T {4/8: IC 4, gm 11 uS below gm1 so its flicker noise counts less; M3B is the diode on the inn side} 440 -20 0 0 0.2 0.2 {}
 
 T {Second stage} 700 -380 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -320 0 0 {name=M7 l=2u w=56u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -320 0 0 {name=M7 l=8u w=112u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -350 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 880 -320 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 920 -290 0 0 {name=l23 lab=out}
 C {lab_pin.sym} 920 -320 0 0 {name=l24 lab=vdd}
-T {56/2: 8 x the bias diode, 8 uA} 940 -340 0 0 0.2 0.2 {}
+T {112/8: 8 x the bias diode, 8 uA} 940 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -40 0 0 {name=M6 l=8u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -70 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 880 -40 0 0 {name=l26 lab=x}
