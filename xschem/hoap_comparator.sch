@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------------
-hoap_comparator.sch   PMOS-input StrongARM latch with NOR SR latch
+hoap_comparator.sch   PMOS-input StrongARM latch with SR latch
 --------------------------------------------------------------} -40 -680 0 0 0.4 0.4 {}
 T {Decides at the rising edge of clk; out is high when inp is above inn.
 While clk is low the tail is off and da, db, on, op sit at vss, so the cell
@@ -22,7 +22,7 @@ C {lab_pin.sym} 320 -450 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 280 -420 0 0 {name=l4 lab=clkb}
 C {lab_pin.sym} 320 -390 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 320 -420 0 0 {name=l6 lab=vdd}
-T {2/0.5: tens of uA for a few ns, decision in under 50 ns at ss} 340 -440 0 0 0.2 0.2 {}
+T {2/0.5: decides 0.5 mV in 5 ns at ss, far inside the 2 us phase} 340 -440 0 0 0.2 0.2 {}
 
 T {Input pair} 0 -360 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 1 {name=M1A l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 420 -330 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 380 -300 0 0 {name=l12 lab=inn}
 C {lab_pin.sym} 420 -270 0 0 {name=l13 lab=db}
 C {lab_pin.sym} 420 -300 0 0 {name=l14 lab=vdd}
-T {4/1: sigma_vt 1.1 mV, about 10 fF kickback capacitance} 440 -320 0 0 0.2 0.2 {}
+T {4/1: sigma_vt 1.1 mV, about 50 fF of gate on each input} 440 -320 0 0 0.2 0.2 {}
 
 T {Latch PMOS} 0 -240 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -180 0 1 {name=M2A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -86,16 +86,25 @@ C {lab_pin.sym} 870 -150 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 870 -180 0 0 {name=l46 lab=vss}
 T {0.5/0.13: all four nodes to vss within the low phase; not matched} 890 -240 0 0 0.2 0.2 {}
 
-T {SR latch} 1100 -360 0 0 0.3 0.3 {layer=4}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 -300 0 0 {name=xset VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1140 -320 0 0 {name=l47 lab=on}
-C {lab_pin.sym} 1140 -280 0 0 {name=l48 lab=qb}
-C {lab_pin.sym} 1260 -300 0 1 {name=l49 lab=out}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1200 -150 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1140 -170 0 0 {name=l50 lab=op}
-C {lab_pin.sym} 1140 -130 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 1260 -150 0 1 {name=l52 lab=qb}
-T {on and op both drive input A, so the two sides load the latch alike} 1100 -80 0 0 0.2 0.2 {}
+T {Output inverters and SR latch} 1100 -500 0 0 0.3 0.3 {layer=4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 -440 0 0 {name=xon VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1160 -440 0 0 {name=l47 lab=on}
+C {lab_pin.sym} 1240 -440 0 1 {name=l48 lab=on_n}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 -380 0 0 {name=xop VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1160 -380 0 0 {name=l49 lab=op}
+C {lab_pin.sym} 1240 -380 0 1 {name=l50 lab=op_n}
+T {Both inverters switch alike whatever the last decision. A latch gate fed
+straight from on and op loads them by the state of its output, which at ff
+biased each decision toward the opposite one by more than 0.5 mV.} 1300 -450 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1200 -280 0 0 {name=xset VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1140 -300 0 0 {name=l51 lab=op_n}
+C {lab_pin.sym} 1140 -260 0 0 {name=l52 lab=qb}
+C {lab_pin.sym} 1260 -280 0 1 {name=l53 lab=out}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1200 -150 0 0 {name=xreset VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1140 -170 0 0 {name=l54 lab=on_n}
+C {lab_pin.sym} 1140 -130 0 0 {name=l55 lab=out}
+C {lab_pin.sym} 1260 -150 0 1 {name=l56 lab=qb}
+T {on_n and op_n are both high in reset, so the NAND latch holds} 1100 -80 0 0 0.2 0.2 {}
 
 T {Wire loads} 600 0 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
@@ -119,6 +128,12 @@ C {lab_pin.sym} 1200 130 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 100 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 0 {name=l65 lab=qb}
 C {lab_pin.sym} 1300 130 0 0 {name=l66 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1400 70 0 0 {name=l67 lab=on_n}
+C {lab_pin.sym} 1400 130 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1500 70 0 0 {name=l69 lab=op_n}
+C {lab_pin.sym} 1500 130 0 0 {name=l70 lab=vss}
 
 C {iopin.sym} -200 -660 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -630 0 0 {name=p2 lab=vss}
