@@ -33,13 +33,13 @@ The plan was worked through by hand, case by case, before any circuit was drawn.
    * - R3
      - With the NMOS bulk at vss the weak-inversion current is U_T ln K / R_b, not n U_T ln K / R_b, so a 47 kohm R_b leaves the DAC full scale short at ss, 0 C.
      - minor
-     - R_b is one unit of the R_f string (45.5 kohm), chosen from simulation because the pair runs in moderate inversion.
+     - R_b is 42 kohm of rppd with the width and orientation of the R_f units, chosen from simulation because the pair runs in moderate inversion (I_B about 1.16 U_T ln4 / R_b at tt).
      - bias_startup prints I_B beside U_T ln4 / R_b, with R_b read from a replica at the corner.
    * - R4
      - A bias stuck at zero current is also within 10 % of its final value, so settle_us and istart_na both read 0.
      - risks bias_settle
      - bias_startup judges the final currents against U_T ln4 / R_b and prints the whole run length when the reference current ends below half of it.
-     - bias_startup at three corners; the planted start-up fault is still open in signoff/pending.
+     - bias_startup at three corners, and the planted fault startup_gate_stuck (MS2's gate on vss) against startup_off.
    * - R5
      - Code 35 cancels 3.5 uA only at tt; at ff it rails the output and PSRR is read from a saturated amplifier.
      - minor (stretch row)
@@ -69,7 +69,7 @@ The plan was worked through by hand, case by case, before any circuit was drawn.
      - A dead or weak start-up branch passes both start-up rows, because the supply ramp alone starts the core.
      - risks the start-up claim
      - A second start-up bench holds the core in its zero-current state at a steady supply and releases it.
-     - bias_restart (row bias_restart of this project) at three corners. The planted unconnected branch is still open in signoff/pending.
+     - bias_restart (row bias_restart of this project) at three corners, and the planted fault startup_branch_open against it. That fault shows at ss only, because at tt and ff the core leaves its zero-current state within 8 us without help.
    * - S3
      - Settling judged against the formula passes a bias that is still 17 % below its real final value, and never looks at pbias.
      - risks bias_settle
