@@ -44,20 +44,46 @@ With a 40/2 PMOS input pair the OTA's flicker noise took most of the noise margi
 
 The stretch row asks for 50 dB at 1 kHz, and the schematic gives about 20 dB. The amplifier itself is not the cause: with 3.5 uA cancelled, the DAC current follows I_B, and I_B moves by about 4.6 %/V with the supply (tia_psrr with current probes added, tt). The PMOS mirror of the bias sees its drain-source voltage change with vdd on one side only, and the NMOS cascodes let the pair's drains move by about 17 mV/V, which weak-inversion drain-induced barrier lowering turns into current. Three attempts are recorded: L = 8 um in the PMOS mirror took the row from 16.4 dB to 20.2 dB, L = 4 um in the NMOS pair to 20.7 dB, and L = 8 um cascodes (not kept, for four times their area) to 22.9 dB. Reaching 50 dB needs a supply sensitivity of I_B near 0.2 %/V, which a self-biased reference of this kind does not give without regulated cascodes or a supply-independent DAC reference.
 
-3 Benches and tools
+3 Comparator
+============
+
+3.1 Decisions that alternated at ff
+-----------------------------------
+
+The first SR latch was a pair of NOR gates driven straight from on and op. Each gate loads its input by the state of its own output, so the load on on and op depended on the last decision, and at ff this pulled each decision toward the opposite one by more than 0.5 mV. On the input ramp of the offset bench the output alternated over several steps instead of flipping once. on and op now drive two kit inverters, which switch alike whatever the last decision, and the inverters set a NAND latch.
+
+3.2 Transient runs that stopped at a clock edge
+-----------------------------------------------
+
+The first offset bench swept the input slowly up and down through 250 clock cycles and took the mean of the two flipping points. At ss, 5 of the 30 mismatch samples stopped with "Timestep too small" a few nanoseconds into a clock edge, with the clock input or inn named as the node in trouble. The same sample ran to its end without mismatch, and with any small change to the netlist or the options, which only moved the failures to other samples and other edges. Four changes were run over all 30 samples and none cured it: trapezoidal integration (7 failures), reset switches of 1/0.3 (16), a clock inverter of L = 0.5 um in place of the kit cell (2), and a kit buffer ahead of the clock input (13). Tighter tolerances, a 20 ns edge, a 5 fF load on clk, itl4 = 100, gmin = 1e-15 and rshunt = 1e12 did not cure the five failing samples either. The cause inside the transistor model was not found. The bench now finds the trip point by a binary search, one fresh run and one decision for each of 16 steps, which needs 32 clock edges a sample instead of 500 and reaches 1 uV instead of 0.25 mV. All 30 samples finish at every corner, and the sigma is 1.95 mV at ss (2.53 mV at tt, 3.76 mV at ff), where the 25 samples that had finished on the ramp gave 2.08 mV.
+
+4 Benches and tools
 ===================
 
-3.1 Comparisons inside ngspice control blocks
+4.1 Comparisons inside ngspice control blocks
 ---------------------------------------------
 
 A ``>`` or ``<`` inside a ``let`` or ``if`` line of a ``.control`` block is read as an output redirect ("ambiguous output redirect"), and the run stops. The benches use ``gt`` and ``lt``.
 
-3.2 Initial conditions with parameters
+4.2 Initial conditions with parameters
 --------------------------------------
 
 ``.ic v(node)={vdd}`` expands the parameter with leading spaces, which ngspice rejects as a syntax error. bias_restart holds only the NMOS gates at vss, which is enough to put the core in its zero-current state.
 
-3.3 Reset under d_cosim
+4.3 Reset under d_cosim
 -----------------------
 
 d_cosim starts Icarus with every input at 0, so a reset held low from time zero has no falling edge and the flops stay unknown. The image used in the channel is built with HOAP_COSIM, which holds the internal reset high for the first nanosecond.
+
+5 Run time
+==========
+
+The CPU time of one run of the channel bench at 3.5 uA of ambient current, measured as the user time of one single-threaded ngspice process on this machine, is given in the table below. A sign-off run starts one such run for each ambient current and corner, and they run in parallel on the cores.
+
+=========  ===========
+Corner     CPU time, s
+=========  ===========
+tt         56.5
+ss         53.9
+ff         48.7
+=========  ===========

@@ -108,11 +108,11 @@ T {on_n and op_n are both high in reset, so the NAND latch holds} 1100 -80 0 0 0
 
 T {Wire loads} 600 0 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 70 0 0 {name=l53 lab=tail}
-C {lab_pin.sym} 700 130 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 700 70 0 0 {name=l71 lab=tail}
+C {lab_pin.sym} 700 130 0 0 {name=l72 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 70 0 0 {name=l55 lab=da}
-C {lab_pin.sym} 800 130 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 800 70 0 0 {name=l73 lab=da}
+C {lab_pin.sym} 800 130 0 0 {name=l74 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 900 70 0 0 {name=l57 lab=db}
 C {lab_pin.sym} 900 130 0 0 {name=l58 lab=vss}
