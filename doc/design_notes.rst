@@ -78,12 +78,12 @@ d_cosim starts Icarus with every input at 0, so a reset held low from time zero 
 5 Run time
 ==========
 
-The CPU time of one run of the channel bench at 3.5 uA of ambient current, measured as the user time of one single-threaded ngspice process on this machine, is given in the table below. A sign-off run starts one such run for each ambient current and corner, and they run in parallel on the cores.
+The CPU time of one run of the channel bench at 3.5 uA of ambient current is given in the table below. Each figure is the user time of one single-threaded ngspice process, with Icarus inside it under d_cosim, rerun outside the sign-off run from the run folder that ``signoff sim signoff/hoap.toml channel`` wrote at that corner, with the three corners running at once on this 8-core machine. A sign-off run starts one such run for each of four ambient currents at each corner, in parallel on the cores.
 
-=========  ===========
-Corner     CPU time, s
-=========  ===========
-tt         56.5
-ss         53.9
-ff         48.7
-=========  ===========
+=========  ===========  ============
+Corner     CPU time, s  Wall time, s
+=========  ===========  ============
+tt         25.8         26.5
+ss         27.2         27.9
+ff         25.0         25.8
+=========  ===========  ============
