@@ -61,6 +61,8 @@ test: all build/rtl/sar_tb.vvp
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

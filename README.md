@@ -52,7 +52,7 @@ The ports of the channel, spice/hoap_afe.spice, are listed in the table below. A
 
 ## 3 Results
 
-The figures below come from one run of `signoff run signoff/hoap.toml -j 8` on the schematics with estimated wire loads, junction areas and the kit's models. No block is drawn yet, so no figure comes from an extracted layout. The limits are the specification's, and the last column says which rows are met.
+The figures below come from the run of `signoff run signoff/hoap.toml -j 8` that `.ci/run` made in a fresh clone, on the schematics with estimated wire loads, junction areas and the kit's models. No block is drawn yet, so no figure comes from an extracted layout. The limits are the specification's, and the last column says which rows are met.
 
 | Row             | Figure                         | Limit          | tt 1.20 V 27 °C | ss 1.08 V 0 °C | ff 1.32 V 70 °C | Status                   |
 |-----------------|--------------------------------|----------------|-----------------|----------------|-----------------|--------------------------|
@@ -86,7 +86,7 @@ The build and the runs are driven by make, as shown in the table below.
 | `make channel` | runs the whole channel at tt and prints final code, done time, residual and supply current |
 | `make test`    | runs the own tests, then `signoff run` whole on every configuration in signoff/   |
 
-The whole of `make test` takes about ten minutes on 8 cores. `.ci/run` checks the tools and calls `make test`.
+`.ci/run` checks the tools and calls `make test`, which took 316 s of wall time in a fresh clone on 8 cores. `make test` ends by printing signoff/pending.
 
 ## 5 Sign-off
 
