@@ -7,8 +7,8 @@ E {}
 T {--------------------------------------------------------------
 hoap_feedback.sch   500 kohm in parallel with 20 pF
 --------------------------------------------------------------} -40 -560 0 0 0.4 0.4 {}
-T {R_f is eleven rppd units equal to R_b of hoap_bias, so the DAC step
-I_B R_f / 10 follows U_T and not the sheet resistance.} -40 -460 0 0 0.3 0.3 {}
+T {R_f is eleven rppd units of the width and orientation of R_b in hoap_bias,
+so the DAC step I_B R_f / 10 follows U_T and not the sheet resistance.} -40 -460 0 0 0.3 0.3 {}
 T {R_f, 11 x 45.45 kohm} 0 -360 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/rppd.sym} 0 -280 0 0 {name=RF1 w=1u l=175.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -310 0 0 {name=l1 lab=in}

@@ -8,7 +8,7 @@ T {--------------------------------------------------------------
 hoap_ota.sch   PMOS-input two-stage Miller OTA
 --------------------------------------------------------------} -40 -560 0 0 0.4 0.4 {}
 T {Stage one is non-inverting from inp to x, so out follows inp.
-Both current sources mirror the 7/2 diode of hoap_bias.} -40 -460 0 0 0.3 0.3 {}
+Both current sources mirror the 14/8 diode of hoap_bias.} -40 -460 0 0 0.3 0.3 {}
 
 T {Tail} 0 -380 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -320 0 0 {name=MT l=8u w=28u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -52,7 +52,7 @@ The ports of the channel, spice/hoap_afe.spice, are listed in the table below. A
 
 ## 3 Results
 
-The figures below come from the run of `signoff run signoff/hoap.toml -j 8` that `.ci/run` made in a fresh clone, on the schematics with estimated wire loads, junction areas and the kit's models. No block is drawn yet, so no figure comes from an extracted layout. The limits are the specification's, and the last column says which rows are met.
+The figures below come from the run of `signoff run signoff/hoap.toml -j 8` that `.ci/run` made in a fresh clone, on the schematics with estimated wire loads, junction areas and the kit's models. No block is drawn yet and the model is not built, so every figure is from the schematic, none from an extracted layout or the model. The limits are the specification's, and the last column says which rows are met.
 
 | Row             | Figure                         | Limit          | tt 1.20 V 27 °C | ss 1.08 V 0 °C | ff 1.32 V 70 °C | Status                   |
 |-----------------|--------------------------------|----------------|-----------------|----------------|-----------------|--------------------------|
