@@ -3,9 +3,11 @@
 * -----------------------------------------------------------------------------
 
 * Vcore reads the supply current of hoap_core, which the currents set by pbias
-* dominate; Vibdac reads the reference current that the bias sinks from the DAC.
-Vcore  vdd vdd_core dc 0
-xcore  vdd_core 0 pd vref out out ibdac_core hoap_core
+* dominate, Vibdac the reference current that the bias sinks from the DAC, and
+* Vstartup the current of the start-up branch.
+Vcore    vdd vdd_core dc 0
+Vstartup vss_startup 0 dc 0
+xcore    vdd_core 0 pd vref out out ibdac_core vss_startup hoap_core
 Vibdac ibdac_dac ibdac_core dc 0
 xdac   vdd 0 pd ibdac_dac d5 d4 d3 d2 d1 d0 half hoap_idac
 xlogic vdd 0 d5 d4 d3 d2 d1 d0 half clk logic_levels code=0 half=0

@@ -10,8 +10,7 @@ let icore = i(vcore)
 let tend = time[length(time) - 1]
 meas tran ib_final avg ibdac from=90u to=100u
 meas tran icore_final avg icore from=90u to=100u
-meas tran ipullup avg @n.xcore.xbias.xms1c.nsg13_lv_pmos[ids] from=90u to=100u
-meas tran iinject avg @n.xcore.xbias.xms3.nsg13_lv_nmos[ids] from=90u to=100u
+meas tran istartup avg i(vstartup) from=90u to=100u
 meas tran temp_c avg v(celsius) from=90u to=100u
 let rb_ohm = 0.1 / abs(i(vrtest)[length(time) - 1])
 
@@ -30,4 +29,4 @@ let settle_us = settle * 1e6
 let ib_ua = ib_final * 1e6
 let ib_expected_ua = ib_expected * 1e6
 let icore_ua = icore_final * 1e6
-let istart_na = (abs(ipullup) + abs(iinject)) * 1e9
+let istart_na = abs(istartup) * 1e9

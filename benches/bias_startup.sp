@@ -12,7 +12,7 @@ Vdd    vdd    0    pwl(0 0 10u {vdd})
 .option method=gear reltol=1e-4
 
 .control
-save i(vibdac) i(vcore) i(vrtest) v(celsius) v(rtest) @n.xcore.xbias.xms1c.nsg13_lv_pmos[ids] @n.xcore.xbias.xms3.nsg13_lv_nmos[ids]
+save i(vibdac) i(vcore) i(vstartup) i(vrtest) v(celsius) v(rtest)
 tran 50n 100u
 let tstart = 10u
 .include bias_judge.spice

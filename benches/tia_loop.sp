@@ -13,7 +13,7 @@ Hoap tia_loop: loop gain and phase margin by double injection
 * The OTA output (out) keeps the comparator, the outside 2 pF and the wire
 * load; the feedback network hangs on fb.
 Vdd    vdd    0    {vdd}
-xcore  vdd 0 pd vref out fb ibdac hoap_core
+xcore  vdd 0 pd vref out fb ibdac 0 hoap_core
 Vinj   fb out dc 0 ac 0
 Iinj   0 out dc 0 ac 0
 

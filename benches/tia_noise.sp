@@ -27,16 +27,31 @@ Rshot  pd shot r={2 * 1.380649e-23 * (temper + 273.15) / (1.602177e-19 * idark27
 Cshot  shot 0 100n
 
 * =============================================================================
-* Feedback network alone, for its own noise
+* Replica of R_f, for its own noise
 * =============================================================================
 
-* Its short-circuit noise current through Vshort, read as a voltage by Hsense,
-* must equal sqrt(4 k T / R_f) if the rppd model makes thermal noise.
-xrf    rf_in 0 0 hoap_feedback
+* Eleven rppd units of the R_f string. The short-circuit noise current through
+* Vshort, read as a voltage by Hsense, must equal sqrt(4 k T / R_f) if the rppd
+* model makes thermal noise.
+.subckt rf_replica in out vss
+XR1  in  r1  vss rppd w=1u l=175.6u
+XR2  r1  r2  vss rppd w=1u l=175.6u
+XR3  r2  r3  vss rppd w=1u l=175.6u
+XR4  r3  r4  vss rppd w=1u l=175.6u
+XR5  r4  r5  vss rppd w=1u l=175.6u
+XR6  r5  r6  vss rppd w=1u l=175.6u
+XR7  r6  r7  vss rppd w=1u l=175.6u
+XR8  r7  r8  vss rppd w=1u l=175.6u
+XR9  r8  r9  vss rppd w=1u l=175.6u
+XR10 r9  r10 vss rppd w=1u l=175.6u
+XR11 r10 out vss rppd w=1u l=175.6u
+.ends rf_replica
+
+xrf    rf_in 0 0 rf_replica
 Vshort rf_in 0 dc 0 ac 1
 Hsense rf_sense 0 Vshort 1
 Vrtest rtest 0 dc 0.1
-xrfdc  rtest 0 0 hoap_feedback
+xrfdc  rtest 0 0 rf_replica
 Btemp  celsius 0 v=temper
 
 .option method=gear reltol=1e-4

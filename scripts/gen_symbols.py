@@ -8,7 +8,7 @@ from pathlib import Path
 
 # name: (left pins, right pins), each pin (name, direction), in port order
 BLOCKS = {
-    "hoap_bias":     ([("vdd", "inout"), ("vss", "inout")], [("pbias", "out"), ("ibdac", "inout")]),
+    "hoap_bias":     ([("vdd", "inout"), ("vss", "inout"), ("vss_startup", "inout")], [("pbias", "out"), ("ibdac", "inout")]),
     "hoap_ota":      ([("vdd", "inout"), ("vss", "inout"), ("inp", "in"), ("inn", "in")], [("out", "out"), ("pbias", "in")]),
     "hoap_feedback": ([("in", "inout")], [("out", "inout"), ("vss", "inout")]),
 }

@@ -9,7 +9,7 @@
 * =============================================================================
 
 * transimpedance core, OTA output and feedback joined here
-xcore vdd vss pd vref out out ibdac hoap_core
+xcore vdd vss pd vref out out ibdac vss hoap_core
 
 * ambient cancelling DAC into the photodiode node
 xdac vdd vss pd ibdac d5 d4 d3 d2 d1 d0 half hoap_idac

@@ -91,6 +91,8 @@ C {lab_pin.sym} 920 -120 0 0 {name=l34 lab=vss}
 T {40/4: copy of M1, sinks I_B} 940 -70 0 0 0.2 0.2 {}
 
 T {Start-up} 1100 -360 0 0 0.3 0.3 {layer=4}
+T {MS2 and MS3 return to vss_startup, a pin of its own that hoap_afe joins to vss,
+so that a bench can read the start-up branch current of the drawn core.} 1100 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -420 0 0 {name=MS1A l=60u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -450 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1180 -420 0 0 {name=l36 lab=vss}
@@ -111,30 +113,19 @@ T {3 x 0.15/60 in series: always-on pull-up, tens of nA} 1240 -200 0 0 0.2 0.2 {
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MS2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -150 0 0 {name=l39 lab=kick}
 C {lab_pin.sym} 1180 -120 0 0 {name=l40 lab=vn}
-C {lab_pin.sym} 1220 -90 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 1220 -90 0 0 {name=l41 lab=vss_startup}
 C {lab_pin.sym} 1220 -120 0 0 {name=l42 lab=vss}
 T {10/2: half the W/L of M1, sinks up to I_B/2, holds kick at vss} 1240 -70 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -120 0 0 {name=MS3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -150 0 0 {name=l43 lab=pbias}
 C {lab_pin.sym} 1380 -120 0 0 {name=l44 lab=kick}
-C {lab_pin.sym} 1420 -90 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1420 -90 0 0 {name=l45 lab=vss_startup}
 C {lab_pin.sym} 1420 -120 0 0 {name=l46 lab=vss}
 T {0.5/1: pulls pbias down while kick is high} 1440 -70 0 0 0.2 0.2 {}
-
-T {Wire loads} 800 100 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 900 170 0 0 {name=l47 lab=pbias}
-C {lab_pin.sym} 900 230 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l49 lab=vn}
-C {lab_pin.sym} 1000 230 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=CW3 model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1100 170 0 0 {name=l51 lab=ibdac}
-C {lab_pin.sym} 1100 230 0 0 {name=l52 lab=vss}
-T {pbias and ibdac run to the OTA and the DAC} 1140 190 0 0 0.2 0.2 {}
 
 C {iopin.sym} -200 -540 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -510 0 0 {name=p2 lab=vss}
 C {opin.sym} -200 -480 0 0 {name=p3 lab=pbias}
 C {iopin.sym} -200 -450 0 0 {name=p4 lab=ibdac}
+C {iopin.sym} -200 -420 0 0 {name=p5 lab=vss_startup}

@@ -58,14 +58,6 @@ C {sg13g2_pr/cap_cmim.sym} 300 -80 0 0 {name=CF4 model=cap_cmim w=57.7e-6 l=57.7
 C {lab_pin.sym} 300 -110 0 0 {name=l36 lab=in}
 C {lab_pin.sym} 300 -50 0 0 {name=l37 lab=out}
 T {57.7 x 57.7 um each: 5.0 pF; bottom plates on out, so pd sees no plate load} 0 -20 0 0 0.2 0.2 {}
-T {Wire loads} 600 -160 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 700 -80 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 700 -110 0 0 {name=l50 lab=in}
-C {lab_pin.sym} 700 -50 0 0 {name=l51 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -80 0 0 {name=CW2 model=cparasitic C=250f spiceprefix=X}
-C {lab_pin.sym} 800 -110 0 0 {name=l52 lab=out}
-C {lab_pin.sym} 800 -50 0 0 {name=l53 lab=vss}
-T {CW2 holds the four bottom plates, about 70 fF each} 840 -90 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -540 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 -510 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 -480 0 0 {name=p3 lab=vss}

@@ -63,28 +63,10 @@ C {sg13g2_pr/rppd.sym} 760 -170 0 0 {name=RZ w=1u l=57.8u model=rppd body=vss sp
 C {lab_pin.sym} 760 -200 0 0 {name=l29 lab=x}
 C {lab_pin.sym} 760 -140 0 0 {name=l30 lab=z}
 T {1/57.8: 15 kohm, above 1/gm2, puts the zero in the left half-plane} 560 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 -170 0 0 {name=CC model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 -170 0 0 {name=CC model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -200 0 0 {name=l31 lab=z}
 C {lab_pin.sym} 840 -140 0 0 {name=l32 lab=out}
-T {60 x 60 um: 5.4 pF, crossover near 0.5 MHz at beta 0.6; bottom plate on out} 860 -200 0 0 0.2 0.2 {}
-
-T {Wire loads} 700 60 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 800 160 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 130 0 0 {name=l33 lab=x}
-C {lab_pin.sym} 800 190 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 160 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 130 0 0 {name=l35 lab=y}
-C {lab_pin.sym} 900 190 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 160 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 130 0 0 {name=l37 lab=tail}
-C {lab_pin.sym} 1000 190 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 160 0 0 {name=CW4 model=cparasitic C=120f spiceprefix=X}
-C {lab_pin.sym} 1100 130 0 0 {name=l39 lab=out}
-C {lab_pin.sym} 1100 190 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 160 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 130 0 0 {name=l41 lab=z}
-C {lab_pin.sym} 1200 190 0 0 {name=l42 lab=vss}
-T {CW4 holds the bottom plate of C_c, about 70 fF to substrate} 1240 150 0 0 0.2 0.2 {}
+T {57.7 x 57.7 um: 5.0 pF, one unit of the C_f array; crossover near 0.5 MHz at beta 0.6; bottom plate on out} 860 -200 0 0 0.2 0.2 {}
 
 C {iopin.sym} -200 -540 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -510 0 0 {name=p2 lab=vss}
