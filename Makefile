@@ -6,6 +6,9 @@ SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 NETLIST    := build/netlist
 CELLS      := hoap_core hoap_idac hoap_comparator
 SIGNOFF    := signoff/hoap.toml
@@ -20,9 +23,9 @@ XSCHEM     := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC
 # Build
 # =============================================================================
 
-.PHONY: all netlists rtl channel test clean
+.PHONY: all netlists layout rtl channel crossings mismatch test clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 netlists: $(CELLS:%=$(NETLIST)/%.spice)
 
@@ -31,13 +34,23 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	$(XSCHEM) -o $(NETLIST) -N $*.spice $<
 	@grep -q '^\*\*\.ends' $@ || { echo "$@: netlist is cut off"; rm -f $@; exit 1; }
 
+# Magic writes rppd without the EXTBlock marker that the kit's decks need.
+layout: build/layout/hoap_core.gds
+
+build/layout/hoap_core.gds: $(wildcard layout/*.tcl) scripts/add_extblock.py
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/hoap_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON_EXE) scripts/add_extblock.py $@
+
 rtl: build/rtl/hoap_sar.vvp
 
-# HOAP_COSIM holds reset high for the first nanosecond, because d_cosim starts
-# Icarus with every input at 0 and a reset low from time zero gives no edge.
-build/rtl/hoap_sar.vvp: rtl/hoap_sar.sv
+# The image's top is a bench-side wrapper that holds reset high for the first
+# nanosecond, because d_cosim starts Icarus with every input at 0 and a reset
+# low from time zero gives no edge.
+build/rtl/hoap_sar.vvp: benches/hoap_sar_cosim.sv rtl/hoap_sar.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -DHOAP_COSIM -s hoap_sar -o $@ $<
+	iverilog -g2012 -Wall -s hoap_sar_cosim_top -o $@ $^
 
 build/rtl/sar_tb.vvp: tests/sar_tb.sv rtl/hoap_sar.sv
 	@mkdir -p $(@D)
@@ -50,11 +63,42 @@ build/rtl/sar_tb.vvp: tests/sar_tb.sv rtl/hoap_sar.sv
 channel: all
 	signoff sim $(SIGNOFF) channel --corner tt_1v20_27c -j $(JOBS)
 
+# =============================================================================
+# Records outside CI
+# =============================================================================
+
+# Each block's shortest bench at the crossings of the corners' ranges: corner,
+# extra settings and the name of the run.
+CROSSINGS  := benches/crossings.toml
+SHORTEST   := bias_startup bias_restart tia_loop tia_ac comp_offset
+CROSSED    := "ss_1v08_0c temp=70 ss_1v08_70c" \
+              "ff_1v32_70c vdd=1.08 ff_1v08_70c" \
+              "ff_1v32_70c temp=0 ff_1v32_0c" \
+              "ss_1v08_0c_passives_bcs - ss_1v08_0c_passives_bcs" \
+              "ff_1v32_70c_passives_wcs - ff_1v32_70c_passives_wcs"
+
+crossings: all
+	@mkdir -p build/crossings
+	@for run in $(CROSSED); do \
+	  set -- $$run; at=(); [ "$$2" = - ] || at=(--at "$$2"); \
+	  signoff sim $(CROSSINGS) $(SHORTEST) --corner $$1 "$${at[@]}" \
+	    --out build/crossings/$$3 -j $(JOBS) 2>&1 | tee build/crossings/$$3.log; \
+	  signoff sim $(CROSSINGS) channel --corner $$1 "$${at[@]}" --at iamb=0,3.5e-6 \
+	    --out build/crossings/$$3_channel -j $(JOBS) 2>&1 | tee build/crossings/$$3_channel.log; \
+	done
+
+# 300 fixed-seed samples of each matching bench at its own corner
+mismatch: all
+	signoff sim $(SIGNOFF) dac_dnl comp_offset --samples 300 --out build/mismatch -j $(JOBS) 2>&1 \
+	  | tee build/mismatch.log
+
 # own tests first, then every configuration in signoff/ whole
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all build/rtl/sar_tb.vvp
 	python3 tests/test_dnl.py
+	$(PYTHON_EXE) tests/test_layout_rules.py
+	$(PYTHON_EXE) scripts/layout_rules.py --check build/layout/hoap_core.gds
 	vvp -n build/rtl/sar_tb.vvp | tee build/rtl/sar_tb.log
 	@grep -qx 'failures = 0' build/rtl/sar_tb.log || { echo "sar_tb: logic test failed"; exit 1; }
 	@for config in $(CONFIGS); do \

@@ -70,6 +70,20 @@ repeat 16
   end
 end
 
+* A trip point outside the window sends every step to one side and leaves the
+* result at the window's edge, so a bound that never moved stops the run.
+let step = 0.064 / 65536
+let rise = $low + 0.032
+let fall = 0.032 - ($high)
+if rise lt step / 2
+  echo "Error: trip point below -32 mV, outside the search window"
+  quit 1
+end
+if fall lt step / 2
+  echo "Error: trip point above +32 mV, outside the search window"
+  quit 1
+end
+
 * after the decision, clock low: tail off, latch nodes at vss, SR latch holding
 meas tran iidle avg i(vdd) from=2.5u to=3u
 

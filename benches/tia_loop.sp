@@ -30,29 +30,11 @@ xpd    pd 0 photodiode iamb=0
 * Measurements
 * =============================================================================
 
-* Middlebrook: Tv from the voltage injection, Ti from the current injection,
-* T = (Tv Ti - 1) / (Tv + Ti + 2).
 .control
 op
 print v(out) v(pd)
 
-alter @vinj[acmag] = 1
-ac dec 40 1k 100meg
-let tv = -v(out) / v(fb)
-
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 40 1k 100meg
-let ti = (1 + i(vinj)) / (-i(vinj))
-
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180 * cph(loop) / pi
-meas ac fc_hz when loop_db=0 fall=1
-meas ac phase_fc find loop_deg when loop_db=0 fall=1
-meas ac gain1k_db find loop_db at=1k
-let pm_deg = 180 + phase_fc
-let fc_khz = fc_hz / 1000
+.include loop_gain.spice
 print pm_deg fc_khz
 .endc
 

@@ -6,7 +6,7 @@
 Design notes
 ============
 
-Each note below is a failure that a simulation showed while the channel was designed, with its cause and the fix that the design now carries. Figures are from the schematic with estimated wire loads, at the corner named.
+Each note below is a failure that a simulation or a layout check showed while the channel was designed, with its cause and the fix that the design now carries. Figures in sections 1 to 4 are from the schematic with estimated wire loads, at the corner named. From section 5 on, each figure says whether it comes from the schematic or from the extracted core. Section 6 records the runs made outside CI, failures included.
 
 1 Bias
 ======
@@ -73,9 +73,80 @@ A ``>`` or ``<`` inside a ``let`` or ``if`` line of a ``.control`` block is read
 4.3 Reset under d_cosim
 -----------------------
 
-d_cosim starts Icarus with every input at 0, so a reset held low from time zero has no falling edge and the flops stay unknown. The image used in the channel is built with HOAP_COSIM, which holds the internal reset high for the first nanosecond.
+d_cosim starts Icarus with every input at 0, so a reset held low from time zero has no falling edge and the flops stay unknown. The image used in the channel therefore has as its top hoap_sar_cosim_top, a wrapper kept with the benches. The wrapper holds the reset of hoap_sar high for the first nanosecond and keeps the ports of hoap_sar in their order, so the product RTL carries no simulation code and synthesis, the flow and the logic test see hoap_sar alone.
 
-5 Run time
+5 Drawn core
+============
+
+The core is drawn by layout/hoap_core.tcl with the kit's Magic device generators in four groups (bias, OTA, rppd array and capacitor row), and signed off in signoff/core.toml. Every transistor is a single-finger instance, so that the matched devices can be interleaved as the layout table of the architecture (Hoap receive channel: architecture, section 6) asks.
+
+5.1 Leaf changes before drawing
+-------------------------------
+
+The estimated wire loads left the three leaf schematics inside hoap_core, because the extraction now supplies them. C_c became a 57.7 um unit equal to the C_f units, so that the five capacitors sit in one row, and its value went from 5.4 pF to 5.0 pF. On the schematic the phase margin at ff went from 68.0 deg to 66.7 deg (tia_loop, ff_1v32_70c). The extracted core gives 65.0 deg in the same bench.
+
+5.2 Start-up current read at a pin
+----------------------------------
+
+An extracted netlist is flat and its devices are renumbered, so the device probes through which the start-up benches read the start-up branch current stop working. The sources of MS2 and MS3 now return to a pin of their own, vss_startup, which hoap_afe joins to vss, and bias_startup and bias_restart read the branch current at that pin. On the schematic the figure is unchanged (31.6 nA at tt, as through the probes).
+
+5.3 String end shorted to ground
+--------------------------------
+
+In the first rppd array the fb pin at the end of the R_f string was drawn on Metal3 down into the Metal3 vss line under the array, and LVS reported fb and vss shorted. Both ends of the string now leave on Metal4, which crosses the vss line.
+
+5.4 TopMetal1 of abutted capacitor units
+----------------------------------------
+
+Abutted cap_cmim units left 1.60 um between their TopMetal1 plates, below the 1.64 um of TM1.b. The C_f units now stand 0.1 um apart, and Metal5 fills the gaps so that their bottom plates stay one plate on fb.
+
+5.5 Capacitor pins without Via3
+-------------------------------
+
+In the first top cell the Metal3 risers ended under the Metal4 pins of the capacitor row without a via, and LVS found z and out open between the OTA and C_c. Each capacitor pin now gets its own Via3.
+
+5.6 End pads of the start-up pull-up
+------------------------------------
+
+The generator's vias on the end pads of the 0.15/60 pull-up devices put their metal too close to the gate bars for the kit's DRC. The end pads are drawn without those vias and extended in Metal1.
+
+5.7 Own rule measurement as a command bench
+-------------------------------------------
+
+The own measurement of LU.b and of the wide-metal spacing rules (scripts/layout_rules.py) was set up as a command bench of signoff/core.toml with four rows. signoff refuses the figures of a command bench that never reads $SIGNOFF_NETLIST, and this measurement reads the drawn GDS alone, so the four rows stay on the pending list with a reason that starts with "tool:". make test runs the script with --check on the core instead, which fails on any violation and on a measurement that found no N+ area or no wide-line pair. On the present core it measures 38 N+ areas with a worst tie distance of 11.45 um, and 23 wide-line pairs with no violation.
+
+6 Records outside CI
+====================
+
+6.1 Crossings
+-------------
+
+``make crossings`` ran the shortest bench of each block (bias_startup, bias_restart, tia_loop, tia_ac, comp_offset with its 30 mismatch samples) and the channel at 0 and 3.5 uA of ambient at five crossings of the corners' ranges, on the extracted core. The two crossings of transistors against passives use the corners of benches/crossings.toml. The results are given in the table below, where the channel's columns are the worst of its two runs.
+
+============================  ======  ======  =====  =======  =======  ========  ========  ========  =====
+Crossing                      zt      bw      pm     settle   startup  restart   offset    residual  idd
+                              kohm    kHz     deg    us       nA       us        sigma mV  mV        uA
+============================  ======  ======  =====  =======  =======  ========  ========  ========  =====
+ss, 1.08 V, 70 C              550.7   13.29   70.2   5.60     17.3     3.84      2.10      16.7      19.41
+ff, 1.08 V, 70 C              450.7   19.89   65.1   0        28.6     3.59      2.81      20.8      25.35
+ff, 1.32 V, 0 C               445.3   20.14   66.9   0.78     49.7     3.63      3.25      22.3      19.49
+ss MOS, bcs passives, 1.08 V  445.3   20.15   66.7   3.53     21.2     3.54      see note  25.7      19.15
+ff MOS, wcs passives, 1.32 V  550.7   13.28   70.6   0        43.8     3.49      3.61      26.9      21.25
+============================  ======  ======  =====  =======  =======  ========  ========  ========  =====
+
+Every row is met at every crossing, with one failure of the bench. At ss transistors with bcs passives, mismatch sample 8 of comp_offset stopped with "Timestep too small" at a clock edge, with clk named as the node in trouble, which is the failure of section 3.2 at another sample. The other 29 samples give a sigma of 1.98 mV. The case is listed here and not mended, because the same failure moved between samples under every change tried in section 3.2. The same crossings had been run once on the schematic before the core was drawn, with the same verdicts and the same failing sample.
+
+6.2 Mismatch over 300 samples
+-----------------------------
+
+MISMATCH_RECORD
+
+6.3 Ambient at the MSB threshold
+--------------------------------
+
+At ss the channel's step is about 81.2 nA, so the MSB trial sits on its threshold near 2.60 uA of ambient. The channel bench ran on the extracted core at ss_1v08_0c with 2.58, 2.59, 2.60, 2.61 and 2.62 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=...``). The search ended at code 31, 31, 32, 32 and 32, with trimmed errors of 17.4, 22.9, 15.7, 10.2 and 4.8 mV, every run done at 650 us. A hand rerun of the 2.59 uA case that saved pd shows out at 1.055 V and pd at -0.354 V when the MSB trial begins at 170 us. The input is held by R_f there and does not reach the photodiode's forward clamp, and the trial still recovers and decides correctly within its 78 us.
+
+7 Run time
 ==========
 
 The CPU time of one run of the channel bench at 3.5 uA of ambient current is given in the table below. Each figure is the user time of one single-threaded ngspice process, with Icarus inside it under d_cosim, rerun outside the sign-off run from the run folder that ``signoff sim signoff/hoap.toml channel`` wrote at that corner, with the three corners running at once on this 8-core machine. A sign-off run starts one such run for each of four ambient currents at each corner, in parallel on the cores.

@@ -29,7 +29,7 @@ The plan was worked through by hand, case by case, before any circuit was drawn.
      - A DAC unit sized for 3 sigma of DNL fails one set of 30 fixed samples with 8 % to 26 % probability at ss, 0 C.
      - risks dac_dnl
      - Units sized for sigma_u of at most 1.57 % at ss, 0 C, at least 1 um wide, each a separate instance.
-     - dac_dnl with 30 samples at ss_1v08_0c. The 300-sample run outside CI is still to be recorded.
+     - dac_dnl with 30 samples at ss_1v08_0c, and 300 samples of the same bench outside CI (make mismatch), recorded in the design notes, section 6.2.
    * - R3
      - With the NMOS bulk at vss the weak-inversion current is U_T ln K / R_b, not n U_T ln K / R_b, so a 47 kohm R_b leaves the DAC full scale short at ss, 0 C.
      - minor
@@ -54,12 +54,12 @@ The plan was worked through by hand, case by case, before any circuit was drawn.
      - Recovery of pd from the forward clamp takes about 18 us, not 10 us, of the 78 us trial.
      - minor
      - The photodiode model fixes its clamp near -0.55 V.
-     - channel at the MSB threshold at ss, as a crossing run outside CI (not yet recorded).
+     - channel at ss on the extracted core with the ambient from 2.58 to 2.62 uA around the MSB threshold, outside CI, recorded in the design notes, section 6.3.
    * - R8
      - The loop load left out C_in, the C_f bottom plates, the R_f substrate capacitance and the second-stage drain.
      - minor
-     - The schematic carries the bottom plates and routing as wire loads, and a 15 kohm nulling resistor.
-     - tia_loop at three corners with the comparator, 2 pF and the DAC in place (schematic until the core is drawn).
+     - A 15 kohm nulling resistor. The extracted core carries the bottom plates and the routing.
+     - tia_loop at three corners on the extracted core, with the comparator, 2 pF and the DAC in place, and core_pm on the core alone (core_loop).
    * - S1
      - With the OTA output and the feedback network joined inside hoap_core, a double injection at the out pin cannot break the loop of the extracted core.
      - blocks pm

@@ -23,23 +23,10 @@ module hoap_sar (
     phase_t     phase;
     logic [5:0] trial;
     logic       clock_enable;
-    logic       reset_n;
-
-    // Reset
-`ifdef HOAP_COSIM
-    // Under d_cosim, Icarus sets every input to 0 before any process waits,
-    // so a reset held low from time zero has no falling edge and the flops
-    // stay unknown. A 1 ns high level at start-up supplies that edge.
-    logic power_up = 1'b1;
-    initial #1 power_up = 1'b0;
-    assign reset_n = rst_n | power_up;
-`else
-    assign reset_n = rst_n;
-`endif
 
     // Search sequence
-    always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             phase        <= ARMED;
             trial        <= '0;
             code         <= '0;

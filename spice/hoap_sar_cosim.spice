@@ -8,8 +8,9 @@
 ain [%vd(clk vss) %vd(rst_n vss) %vd(cmp vss)] [clk_d rst_n_d cmp_d] sar_in
 
 * Logic
-* Icarus takes every input port and then every output port in declaration
-* order, with the most significant bit of a vector first.
+* Icarus takes every input port and then every output port of
+* hoap_sar_cosim_top in declaration order, with the most significant bit of a
+* vector first.
 asar [clk_d rst_n_d cmp_d]
 +    [code5_d code4_d code3_d code2_d code1_d code0_d done_d clkc_d] sar_logic
 
@@ -25,8 +26,9 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d done_d clkc_d]
 * The image path stays on the model line, where signoff replaces it with a
 * link in its run folder, because ngspice lowers the case of sim_args. A hand
 * run needs a copy with $ROOT filled in, since ngspice only warns when the
-* image is missing and leaves every output low. The image is built with
-* HOAP_COSIM defined. libvvp runs once per ngspice process, so a deck holds
+* image is missing and leaves every output low. The image's top is
+* hoap_sar_cosim_top, which adds the power-up reset that d_cosim needs and has
+* the ports of hoap_sar. libvvp runs once per ngspice process, so a deck holds
 * one instance and runs one transient, with no reset or alter after it.
 .model sar_in    adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model sar_logic d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/hoap_sar.vvp"] delay=200p
