@@ -139,7 +139,19 @@ Every row is met at every crossing, with one failure of the bench. At ss transis
 6.2 Mismatch over 300 samples
 -----------------------------
 
-MISMATCH_RECORD
+``make mismatch`` ran dac_dnl and comp_offset with 300 fixed-seed mismatch samples at ss_1v08_0c (``signoff sim signoff/hoap.toml dac_dnl comp_offset --samples 300``). Both blocks are schematics with estimated wire loads. The results are given in the table below.
+
+==============================  ==============================================================
+Figure                          300 samples at ss, 1.08 V, 0 C
+==============================  ==============================================================
+worst \|DNL\| of a sample       0.1227 LSB (sample 189), no sample above 0.5 LSB
+mean of the worst \|DNL\|       0.0344 LSB, sigma 0.0183 LSB over the samples
+DNL at the MSB step (31 to 32)  mean -0.0013 LSB, sigma 0.0336 LSB, from -0.0993 to 0.1227 LSB
+half-step unit                  0.4866 to 0.4977 LSB
+comparator offset               sigma 2.136 mV over 296 samples, from -6.46 mV to 6.98 mV
+==============================  ==============================================================
+
+The DNL at the MSB step comes from the 64 currents that each sample writes, with the LSB taken between codes 0 and 63. Its sigma of 0.0336 LSB stands for a unit sigma of about 0.42 %, well below the 1.57 % for which the units were sized. Four comparator samples (78, 87, 128 and 192) stopped with "Timestep too small" at the first clock edge, near 1.507 us, with clk or inn named as the node in trouble. This is the failure of section 3.2, and those four samples give no offset. The 30 samples of the dac_dnl and comp_offset rows in CI are the first 30 of these seeds, and all of them finish.
 
 6.3 Ambient at the MSB threshold
 --------------------------------

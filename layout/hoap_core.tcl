@@ -8,6 +8,7 @@
 # pins to one Metal4 trunk a net, and the trunks out to the pins of the core.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here shapes.tcl]
 foreach group {bias ota resistors capacitors} {
     source [file join $here hoap_core_$group.tcl]
 }
@@ -15,18 +16,6 @@ foreach group {bias ota resistors capacitors} {
 # =============================================================================
 # Helpers
 # =============================================================================
-
-proc core_rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc core_pin {name layer x1 y1 x2 y2} {
-    core_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
 
 # rectangle of a group's pin, in the core's coordinates
 proc core_port {path} {
@@ -55,22 +44,22 @@ proc core_riser {path trunk_y trunk_width} {
     lassign [core_port $path] x1 y1 x2 y2
     set middle [expr {($y1 + $y2) / 2.0}]
     set half [expr {$trunk_width / 2.0}]
-    core_rect metal3 $x1 $middle $x2 [expr {$trunk_y + ($trunk_y > $middle ? $half : -$half)}]
+    shape_rect metal3 $x1 $middle $x2 [expr {$trunk_y + ($trunk_y > $middle ? $half : -$half)}]
     core_via3 $x1 [expr {$trunk_y - $half}] $x2 [expr {$trunk_y + $half}]
     if {[string match capacitors/* $path]} {
         core_via3 $x1 $y1 $x2 [expr {$y1 + 2.0}]
-        core_rect metal3 $x1 $y1 $x2 $middle
+        shape_rect metal3 $x1 $y1 $x2 $middle
     }
     return [list $x1 $x2]
 }
 
 proc core_via3 {x1 y1 x2 y2} {
-    core_rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    shape_rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
 proc core_trunk {trunk_y trunk_width x1 x2} {
     set half [expr {$trunk_width / 2.0}]
-    core_rect metal4 $x1 [expr {$trunk_y - $half}] $x2 [expr {$trunk_y + $half}]
+    shape_rect metal4 $x1 [expr {$trunk_y - $half}] $x2 [expr {$trunk_y + $half}]
 }
 
 # =============================================================================
@@ -145,7 +134,7 @@ proc draw_hoap_core {} {
         set right [expr {$reach eq "core" ? $core_right : [tcl::mathfunc::max {*}$xs]}]
         core_trunk $trunk_y $width $left $right
         if {$reach eq "core"} {
-            core_pin $net metal4 [expr {$core_right - 3.0}] [expr {$trunk_y - $width / 2.0}] \
+            shape_pin $net metal4 [expr {$core_right - 3.0}] [expr {$trunk_y - $width / 2.0}] \
                 $core_right [expr {$trunk_y + $width / 2.0}]
         }
     }
@@ -154,8 +143,8 @@ proc draw_hoap_core {} {
     lassign [core_port resistors/vss] x1 y1 x2 y2
     lassign $trunk(vss) trunk_y width
     set riser [expr {$x2 + 1.0}]
-    core_rect metal3 $x2 $y1 [expr {$riser + 1.0}] $y2
-    core_rect metal3 $riser $y1 [expr {$riser + 1.0}] [expr {$trunk_y + $width / 2.0}]
+    shape_rect metal3 $x2 $y1 [expr {$riser + 1.0}] $y2
+    shape_rect metal3 $riser $y1 [expr {$riser + 1.0}] [expr {$trunk_y + $width / 2.0}]
     core_via3 $riser [expr {$trunk_y - $width / 2.0}] [expr {$riser + 1.0}] [expr {$trunk_y + $width / 2.0}]
     core_trunk $trunk_y $width $riser [expr {$riser + 12.0}]
 
@@ -169,20 +158,20 @@ proc draw_hoap_core {} {
     lassign $trunk(pd) pd_y width
     set half [expr {$width / 2.0}]
     lassign [core_port resistors/pd] x1 y1 x2 y2
-    core_rect metal4 $x1 $y2 $x2 [expr {$pd_y + $half}]
+    shape_rect metal4 $x1 $y2 $x2 [expr {$pd_y + $half}]
     set left $x1
     lassign [core_port capacitors/pd] x1 y1 x2 y2
-    core_rect metal4 $x1 [expr {$pd_y - $half}] $x2 $y1
+    shape_rect metal4 $x1 [expr {$pd_y - $half}] $x2 $y1
     set right $x2
     core_riser ota/pd $pd_y $width
     core_trunk $pd_y $width -3.0 $right
-    core_pin pd metal4 -3.0 [expr {$pd_y - $half}] 0.0 [expr {$pd_y + $half}]
+    shape_pin pd metal4 -3.0 [expr {$pd_y - $half}] 0.0 [expr {$pd_y + $half}]
 
     # nr: R_b over the array to the bias group
     lassign $trunk(nr) nr_y width
     set half [expr {$width / 2.0}]
     lassign [core_port resistors/nr] x1 y1 x2 y2
-    core_rect metal4 $x1 $y2 $x2 [expr {$nr_y - $half}]
+    shape_rect metal4 $x1 $y2 $x2 [expr {$nr_y - $half}]
     lassign [core_riser bias/nr $nr_y $width] rx1 rx2
     core_trunk $nr_y $width $x1 $rx2
 
@@ -195,17 +184,17 @@ proc draw_hoap_core {} {
     lassign $trunk(fb) fb_y width
     set half [expr {$width / 2.0}]
     lassign [core_port resistors/fb] x1 y1 x2 y2
-    core_rect metal4 $x1 [expr {$fb_y - $half}] $x2 $y2
+    shape_rect metal4 $x1 [expr {$fb_y - $half}] $x2 $y2
     lassign [core_port capacitors/fb] cx1 cy1 cx2 cy2
     core_trunk $fb_y $width $x1 $cx2
-    core_rect metal3 $cx1 [expr {$fb_y - $half}] $cx2 [expr {$cy1 + 2.0}]
+    shape_rect metal3 $cx1 [expr {$fb_y - $half}] $cx2 [expr {$cy1 + 2.0}]
     core_via3 $cx1 [expr {$fb_y - $half}] $cx2 [expr {$fb_y + $half}]
     core_via3 $cx1 $cy1 $cx2 [expr {$cy1 + 2.0}]
     lassign $trunk(fb_pin) pin_y width
     set half [expr {$width / 2.0}]
     core_via3 $cx1 [expr {$pin_y - $half}] $cx2 [expr {$pin_y + $half}]
-    core_rect metal4 $cx1 [expr {$pin_y - $half}] $core_right [expr {$pin_y + $half}]
-    core_pin fb metal4 [expr {$core_right - 3.0}] [expr {$pin_y - $half}] $core_right [expr {$pin_y + $half}]
+    shape_rect metal4 $cx1 [expr {$pin_y - $half}] $core_right [expr {$pin_y + $half}]
+    shape_pin fb metal4 [expr {$core_right - 3.0}] [expr {$pin_y - $half}] $core_right [expr {$pin_y + $half}]
 }
 
 # =============================================================================

@@ -6,28 +6,23 @@
 # Helpers
 # =============================================================================
 
-proc bias_paint {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 proc bias_track {x1 x2 band} {
-    bias_paint metal3 $x1 [lindex $band 0] $x2 [lindex $band 1]
+    shape_rect metal3 $x1 [lindex $band 0] $x2 [lindex $band 1]
 }
 
 # via2 from a track to a bus
 proc bias_tap {bus band} {
-    bias_paint via2 [lindex $bus 0] [expr {[lindex $band 0] + 0.1}] \
+    shape_rect via2 [lindex $bus 0] [expr {[lindex $band 0] + 0.1}] \
         [lindex $bus 1] [expr {[lindex $band 1] - 0.1}]
 }
 
 proc bias_bus {bus y1 y2} {
-    bias_paint metal2 [lindex $bus 0] $y1 [lindex $bus 1] $y2
+    shape_rect metal2 [lindex $bus 0] $y1 [lindex $bus 1] $y2
 }
 
 proc bias_stack {x1 y1 x2 y2} {
-    bias_paint via1 $x1 $y1 $x2 $y2
-    bias_paint via2 $x1 $y1 $x2 $y2
+    shape_rect via1 $x1 $y1 $x2 $y2
+    shape_rect via2 $x1 $y1 $x2 $y2
 }
 
 # Transistors are drawn nf 1 without a guard ring. The strip and gate-bar
@@ -69,7 +64,7 @@ proc bias_strip {name side y1 y2} {
     } else {
         set x [expr {$x2 - $margin - 0.25}]
     }
-    bias_paint via2 $x $y1 [expr {$x + 0.2}] $y2
+    shape_rect via2 $x $y1 [expr {$x + 0.2}] $y2
 }
 
 # via2 onto a gate bar
@@ -81,21 +76,21 @@ proc bias_gate {name end} {
     } else {
         set y [expr {$y1 + 0.005}]
     }
-    bias_paint via2 [expr {$x1 + $margin + 0.55}] $y \
+    shape_rect via2 [expr {$x1 + $margin + 0.55}] $y \
         [expr {$x2 - $margin - 0.55}] [expr {$y + 0.29}]
 }
 
 proc bias_ptap {x1 y1 x2 y2} {
-    bias_paint psd $x1 $y1 $x2 $y2
-    bias_paint metal1 $x1 $y1 $x2 $y2
-    bias_paint psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] \
+    shape_rect psd $x1 $y1 $x2 $y2
+    shape_rect metal1 $x1 $y1 $x2 $y2
+    shape_rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] \
         [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
 
 proc bias_ntap {x1 y1 x2 y2} {
-    bias_paint nsd $x1 $y1 $x2 $y2
-    bias_paint metal1 $x1 $y1 $x2 $y2
-    bias_paint nsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] \
+    shape_rect nsd $x1 $y1 $x2 $y2
+    shape_rect metal1 $x1 $y1 $x2 $y2
+    shape_rect nsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] \
         [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
 
@@ -108,9 +103,7 @@ proc bias_ring {kind x1 y1 x2 y2} {
 }
 
 proc bias_pin {net x1 y1 x2 y2} {
-    bias_paint metal3 $x1 $y1 $x2 $y2
-    label $net c metal3
-    port make
+    shape_pin $net metal3 $x1 $y1 $x2 $y2
 }
 
 proc bias_band {origin low high} {
@@ -190,9 +183,9 @@ proc draw_hoap_core_bias {} {
         set last        [bias_right [lindex $names end-1]]
 
         # dummies tied to the ring
-        bias_paint metal1 [lindex $nring 0] [expr {$row + 20.2}] \
+        shape_rect metal1 [lindex $nring 0] [expr {$row + 20.2}] \
             [bias_right $dummy_left] [expr {$row + 20.75}]
-        bias_paint metal1 [bias_left $dummy_right] [expr {$row + 20.2}] \
+        shape_rect metal1 [bias_left $dummy_right] [expr {$row + 20.2}] \
             [lindex $nring 2] [expr {$row + 20.75}]
 
         # tracks
@@ -289,15 +282,15 @@ proc draw_hoap_core_bias {} {
     # MS3 gate up to kick, source to MS2
     set gate_left  [expr {[bias_left MS3] + 0.45}]
     set gate_right [expr {[bias_right MS3] - 0.45}]
-    bias_paint metal2 $gate_left [expr {$row2 + 15.9}] $gate_right [lindex $kick_band 1]
-    bias_paint via2 [expr {$gate_left + 0.1}] [expr {$row2 + 17.4}] \
+    shape_rect metal2 $gate_left [expr {$row2 + 15.9}] $gate_right [lindex $kick_band 1]
+    shape_rect via2 [expr {$gate_left + 0.1}] [expr {$row2 + 17.4}] \
         [expr {$gate_right - 0.1}] [expr {$row2 + 18.0}]
-    bias_paint metal1 [expr {[bias_right MS2] - 0.3}] [expr {$row2 + 15.35}] \
+    shape_rect metal1 [expr {[bias_right MS2] - 0.3}] [expr {$row2 + 15.35}] \
         [expr {[bias_left MS3] + 0.3}] [expr {$row2 + 15.65}]
 
     # Widen the drain strip of MS3, which alone is below the minimum metal2
     # area.
-    bias_paint metal2 [expr {[bias_right MS3] - 0.25}] [expr {$row2 + 15.28}] \
+    shape_rect metal2 [expr {[bias_right MS3] - 0.25}] [expr {$row2 + 15.28}] \
         [expr {[bias_right MS3] + 0.32}] [expr {$row2 + 15.72}]
 
     # bus contacts
@@ -320,7 +313,7 @@ proc draw_hoap_core_bias {} {
     # PMOS mirror
     # =========================================================================
 
-    bias_paint nwell {*}$well
+    shape_rect nwell {*}$well
     bias_ring ntap {*}$wring
 
     set mirrors {DUMMY_MIRROR_1 M4_1 M3_1 M3_2 M4_2 DUMMY_MIRROR_2}
@@ -331,7 +324,7 @@ proc draw_hoap_core_bias {} {
         incr index
         switch -glob $name {
             DUMMY_* {
-                bias_paint metal1 [expr {$mirror_x + 0.31}] [expr {$y + 7.2}] \
+                shape_rect metal1 [expr {$mirror_x + 0.31}] [expr {$y + 7.2}] \
                     [expr {$mirror_x + 8.99}] [expr {$y + 7.75}]
             }
             M3_* {
@@ -353,7 +346,7 @@ proc draw_hoap_core_bias {} {
 
     # mirror sources to the ring
     bias_bus $vdd_bus [lindex $wring 1] [expr {$mirror_y + 5 * $mpitch + 7.3}]
-    bias_paint via1 [lindex $vdd_bus 0] [expr {[lindex $wring 1] + 0.05}] \
+    shape_rect via1 [lindex $vdd_bus 0] [expr {[lindex $wring 1] + 0.05}] \
         [lindex $vdd_bus 1] [expr {[lindex $wring 1] + 0.55}]
 
     # =========================================================================
@@ -374,20 +367,20 @@ proc draw_hoap_core_bias {} {
 
     # pu1 above, pu2 below
     foreach c [list $ca $cb $cc] {
-        bias_paint metal1 [expr {$c - 0.08}] [expr {$upper_end - 0.45}] \
+        shape_rect metal1 [expr {$c - 0.08}] [expr {$upper_end - 0.45}] \
             [expr {$c + 0.08}] [expr {$upper_end + 0.5}]
     }
-    bias_paint metal1 [expr {$ca - 0.08}] [expr {$upper_end + 0.1}] \
+    shape_rect metal1 [expr {$ca - 0.08}] [expr {$upper_end + 0.1}] \
         [expr {$cb + 0.08}] [expr {$upper_end + 0.5}]
     foreach c [list $cb $cc] {
-        bias_paint metal1 [expr {$c - 0.08}] [expr {$start_y - 0.5}] \
+        shape_rect metal1 [expr {$c - 0.08}] [expr {$start_y - 0.5}] \
             [expr {$c + 0.08}] [expr {$start_y + 0.45}]
     }
-    bias_paint metal1 [expr {$cb - 0.08}] [expr {$start_y - 0.5}] \
+    shape_rect metal1 [expr {$cb - 0.08}] [expr {$start_y - 0.5}] \
         [expr {$cc + 0.08}] [expr {$start_y - 0.1}]
 
     # MS1A source to the ring
-    bias_paint metal1 [expr {$ca - 0.08}] [lindex $wring 1] \
+    shape_rect metal1 [expr {$ca - 0.08}] [lindex $wring 1] \
         [expr {$ca + 0.08}] [expr {$start_y + 0.45}]
 
     # kick from MS1C
@@ -399,7 +392,7 @@ proc draw_hoap_core_bias {} {
     bias_track [expr {[lindex $nring 2] - 0.6}] [expr {$cc + 0.5}] $vss_band
     bias_stack [expr {[lindex $nring 2] - 0.5}] 6.05 [expr {[lindex $nring 2] - 0.1}] 6.55
     foreach c [list $ca $cb $cc] {
-        bias_paint via2 [expr {$c - 0.45}] 6.05 [expr {$c - 0.16}] 6.55
+        shape_rect via2 [expr {$c - 0.45}] 6.05 [expr {$c - 0.16}] 6.55
     }
 
     # =========================================================================
@@ -430,7 +423,7 @@ proc draw_hoap_core_bias {} {
     bias_pin vdd         60.0 $wring_top  66.0 $top
 
     bias_tap $nr_bus $pin_band
-    bias_paint via2 2.65 [lindex $pin_band 0] [lindex $ibdac_bus 1] [lindex $pin_band 1]
+    shape_rect via2 2.65 [lindex $pin_band 0] [lindex $ibdac_bus 1] [lindex $pin_band 1]
     bias_stack 6.2 [expr {$nring_top + 0.1}] 9.8 [expr {$nring_top + 0.5}]
     bias_tap $riser $pin_band
     bias_tap $pb_bus $pin_band

@@ -18,31 +18,20 @@ set capacitor_cell    58.9
 set capacitor_gap     4.0
 set unit_gap          0.1
 
-proc capacitor_rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc capacitor_pin {name layer x1 y1 x2 y2} {
-    capacitor_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
 # TopMetal1 down to a Metal4 pin through TopVia1 and Via4
 proc capacitor_top_pin {name x y} {
-    capacitor_rect metal6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
-    capacitor_rect via5   [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-    capacitor_rect metal5 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
-    capacitor_rect via4   [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    capacitor_pin $name metal4 [expr {$x - 1.0}] [expr {$y - 6.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    shape_rect metal6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
+    shape_rect via5   [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    shape_rect metal5 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
+    shape_rect via4   [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    shape_pin $name metal4 [expr {$x - 1.0}] [expr {$y - 6.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
 
 # Metal5 tab from a bottom plate down to a Metal4 pin
 proc capacitor_bottom_pin {name x y} {
-    capacitor_rect metal5 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] 1.0
-    capacitor_rect via4   [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    capacitor_pin $name metal4 [expr {$x - 1.0}] [expr {$y - 6.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    shape_rect metal5 [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] 1.0
+    shape_rect via4   [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    shape_pin $name metal4 [expr {$x - 1.0}] [expr {$y - 6.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
 
 proc draw_hoap_core_capacitors {} {
@@ -60,23 +49,23 @@ proc draw_hoap_core_capacitors {} {
 
     # C_f bottom plates joined across the gaps
     foreach name {CF2 CF3 CF4} {
-        capacitor_rect metal5 [expr {$left($name) - $unit_gap}] 0.0 $left($name) $capacitor_cell
+        shape_rect metal5 [expr {$left($name) - $unit_gap}] 0.0 $left($name) $capacitor_cell
     }
 
     # top plates: one TopMetal1 tab down from each unit
     foreach name {CC CF1 CF2 CF3 CF4} {
         set tab [expr {$left($name) + 0.5 * $capacitor_cell}]
-        capacitor_rect metal6 [expr {$tab - 2.0}] -7.0 [expr {$tab + 2.0}] 20.0
+        shape_rect metal6 [expr {$tab - 2.0}] -7.0 [expr {$tab + 2.0}] 20.0
     }
 
     # C_f top plates joined on a TopMetal1 bus, pd at its left end
-    capacitor_rect metal6 [expr {$left(CF1) + 0.5 * $capacitor_cell - 2.0}] -7.0 [expr {$left(CF4) + 0.5 * $capacitor_cell + 2.0}] -4.0
+    shape_rect metal6 [expr {$left(CF1) + 0.5 * $capacitor_cell - 2.0}] -7.0 [expr {$left(CF4) + 0.5 * $capacitor_cell + 2.0}] -4.0
     capacitor_top_pin pd [expr {$left(CF1) + 10.0}] -5.5
-    capacitor_rect metal6 [expr {$left(CF1) + 8.5}] -7.0 [expr {$left(CF1) + 0.5 * $capacitor_cell}] -4.0
+    shape_rect metal6 [expr {$left(CF1) + 8.5}] -7.0 [expr {$left(CF1) + 0.5 * $capacitor_cell}] -4.0
 
     # C_c top plate on z
     capacitor_top_pin z [expr {$left(CC) + 10.0}] -5.5
-    capacitor_rect metal6 [expr {$left(CC) + 8.5}] -7.0 [expr {$left(CC) + 0.5 * $capacitor_cell}] -4.0
+    shape_rect metal6 [expr {$left(CC) + 8.5}] -7.0 [expr {$left(CC) + 0.5 * $capacitor_cell}] -4.0
 
     # bottom plates: out under C_c, fb under the C_f plate
     capacitor_bottom_pin out [expr {$left(CC) + 48.0}] -5.5

@@ -10,15 +10,8 @@ proc ota_box {x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
 }
 
-proc ota_rect {layer x1 y1 x2 y2} {
-    ota_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 proc ota_pin {name x1 x2 top} {
-    ota_rect metal3 $x1 [expr {$top - 2.0}] $x2 $top
-    label $name c metal3
-    port make
+    shape_pin $name metal3 $x1 [expr {$top - 2.0}] $x2 $top
 }
 
 # one nf 1 device of the kit, centred on (x, y)
@@ -42,9 +35,9 @@ proc ota_ring {diffusion contact x1 y1 x2 y2} {
         $x1 $y1 [expr {$x1 + 0.6}] $y2 \
         [expr {$x2 - 0.6}] $y1 $x2 $y2]
     foreach {a b c d} $sides {
-        ota_rect $diffusion $a $b $c $d
-        ota_rect metal1     $a $b $c $d
-        ota_rect $contact [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+        shape_rect $diffusion $a $b $c $d
+        shape_rect metal1     $a $b $c $d
+        shape_rect $contact [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
     }
 }
 
@@ -53,9 +46,9 @@ proc ota_tie {x1 yc h} {
     set x2 [expr {$x1 + 0.6}]
     set y1 [expr {$yc - $h / 2.0}]
     set y2 [expr {$yc + $h / 2.0}]
-    ota_rect metal2 $x1 $y1 $x2 $y2
-    ota_rect via1 [expr {$x1 + 0.15}] [expr {$y1 + 0.1}] [expr {$x2 - 0.15}] [expr {$y2 - 0.1}]
-    ota_rect via2 [expr {$x1 + 0.15}] [expr {$y1 + 0.1}] [expr {$x2 - 0.15}] [expr {$y2 - 0.1}]
+    shape_rect metal2 $x1 $y1 $x2 $y2
+    shape_rect via1 [expr {$x1 + 0.15}] [expr {$y1 + 0.1}] [expr {$x2 - 0.15}] [expr {$y2 - 0.1}]
+    shape_rect via2 [expr {$x1 + 0.15}] [expr {$y1 + 0.1}] [expr {$x2 - 0.15}] [expr {$y2 - 0.1}]
 }
 
 proc ota_extend {reachvar net y1 y2} {
@@ -77,11 +70,11 @@ proc ota_bus {net yc h xs trunkvar reachvar} {
     set y1 [expr {$yc - $h / 2.0}]
     set y2 [expr {$yc + $h / 2.0}]
     if {$t2 < $low} {
-        ota_rect metal3 $t1 $y1 $high $y2
+        shape_rect metal3 $t1 $y1 $high $y2
     } else {
-        ota_rect metal3 $low $y1 $t2 $y2
+        shape_rect metal3 $low $y1 $t2 $y2
     }
-    ota_rect via2 [expr {$t1 + 0.1}] [expr {$y1 + 0.1}] [expr {$t2 - 0.1}] [expr {$y2 - 0.1}]
+    shape_rect via2 [expr {$t1 + 0.1}] [expr {$y1 + 0.1}] [expr {$t2 - 0.1}] [expr {$y2 - 0.1}]
     ota_extend reach $net $y1 $y2
 }
 
@@ -102,22 +95,22 @@ proc ota_row {device w l cy x0 pitch entries buses gates trunkvar reachvar} {
         # strips
         foreach net [list $drain $source] x [list [expr {$cx - $strip}] [expr {$cx + $strip}]] {
             lassign [dict get $buses $net] yc h
-            ota_rect via2 [expr {$x - 0.1}] [expr {$yc - $h / 2.0 + 0.1}] [expr {$x + 0.1}] [expr {$yc + $h / 2.0 - 0.1}]
+            shape_rect via2 [expr {$x - 0.1}] [expr {$yc - $h / 2.0 + 0.1}] [expr {$x + 0.1}] [expr {$yc + $h / 2.0 - 0.1}]
             lappend reached($net) $x
         }
 
         # gate
         if {[string match DUMMY_* $name]} {
-            ota_rect metal2 [expr {$cx - $strip - 0.1}] [expr {$cy + $w / 2.0 - 0.4}] \
+            shape_rect metal2 [expr {$cx - $strip - 0.1}] [expr {$cy + $w / 2.0 - 0.4}] \
                             [expr {$cx + $strip + 0.1}] [expr {$cy + $bar_outer}]
         } else {
             set yc [dict get $gates $gate]
             if {$yc > $cy} {
-                ota_rect metal2 [expr {$cx - 0.3}] [expr {$cy + $bar_inner}] [expr {$cx + 0.3}] [expr {$yc + 0.3}]
+                shape_rect metal2 [expr {$cx - 0.3}] [expr {$cy + $bar_inner}] [expr {$cx + 0.3}] [expr {$yc + 0.3}]
             } else {
-                ota_rect metal2 [expr {$cx - 0.3}] [expr {$yc - 0.3}] [expr {$cx + 0.3}] [expr {$cy - $bar_inner}]
+                shape_rect metal2 [expr {$cx - 0.3}] [expr {$yc - 0.3}] [expr {$cx + 0.3}] [expr {$cy - $bar_inner}]
             }
-            ota_rect via2 [expr {$cx - 0.2}] [expr {$yc - 0.15}] [expr {$cx + 0.2}] [expr {$yc + 0.15}]
+            shape_rect via2 [expr {$cx - 0.2}] [expr {$yc - 0.15}] [expr {$cx + 0.2}] [expr {$yc + 0.15}]
             lappend stubs($gate) $cx
         }
         incr column
@@ -263,7 +256,7 @@ proc draw_hoap_core_ota {} {
     ota_tie $ring_left [expr {$row2_y - 1.8}] 1.0
 
     ota_ring nsd nsc $ring_left $source_bottom $ring_right $source_top
-    ota_rect nwell [expr {$ring_left - $well_margin}] $well_bottom [expr {$ring_right + $well_margin}] [expr {$source_top + $well_margin}]
+    shape_rect nwell [expr {$ring_left - $well_margin}] $well_bottom [expr {$ring_right + $well_margin}] [expr {$source_top + $well_margin}]
 
     # =========================================================================
     # Input pair: M1A and M1B
@@ -307,7 +300,7 @@ proc draw_hoap_core_ota {} {
     ota_tie [expr {$pair_right - $ring}] [expr {$row2_y + 1.8}] 1.0
 
     ota_ring nsd nsc $ring_left $pair_bottom $pair_right $pair_top
-    ota_rect nwell [expr {$ring_left - $well_margin}] $well_bottom [expr {$pair_right + $well_margin}] [expr {$pair_top + $well_margin}]
+    shape_rect nwell [expr {$ring_left - $well_margin}] $well_bottom [expr {$pair_right + $well_margin}] [expr {$pair_top + $well_margin}]
 
     # =========================================================================
     # Nulling resistor RZ
@@ -324,10 +317,10 @@ proc draw_hoap_core_ota {} {
     lassign [box values] head_x z_head
     findlabel RZ/R2
     lassign [box values] head_x x_head
-    ota_rect via2   [expr {$head_x - 0.3}] [expr {$z_head - 0.11}] [expr {$head_x + 0.3}] [expr {$z_head + 0.11}]
-    ota_rect metal3 [expr {$head_x - 0.4}] [expr {$z_head - 0.25}] [expr {$head_x + 0.4}] [expr {$top - 1.0}]
+    shape_rect via2   [expr {$head_x - 0.3}] [expr {$z_head - 0.11}] [expr {$head_x + 0.3}] [expr {$z_head + 0.11}]
+    shape_rect metal3 [expr {$head_x - 0.4}] [expr {$z_head - 0.25}] [expr {$head_x + 0.4}] [expr {$top - 1.0}]
     lassign $trunk(x) t1 t2
-    ota_rect metal2 [expr {$t1 + 0.3}] [expr {$x_head - 0.15}] [expr {$head_x - 0.1}] [expr {$x_head + 0.15}]
+    shape_rect metal2 [expr {$t1 + 0.3}] [expr {$x_head - 0.15}] [expr {$head_x - 0.1}] [expr {$x_head + 0.15}]
     ota_extend reach x [expr {$x_head - 0.15}] [expr {$x_head + 0.15}]
 
     # =========================================================================
@@ -342,13 +335,13 @@ proc draw_hoap_core_ota {} {
     foreach net [array names trunk] {
         lassign $trunk($net) t1 t2
         lassign $reach($net) y1 y2
-        ota_rect metal2 $t1 $y1 $t2 $y2
+        shape_rect metal2 $t1 $y1 $t2 $y2
     }
     dict for {net span} $pins {
         lassign $span x1 x2
         if {[info exists trunk($net)]} {
             lassign $trunk($net) t1 t2
-            ota_rect via2 [expr {$t1 + 0.1}] [expr {$top - 1.8}] [expr {$t2 - 0.1}] [expr {$top - 0.4}]
+            shape_rect via2 [expr {$t1 + 0.1}] [expr {$top - 1.8}] [expr {$t2 - 0.1}] [expr {$top - 0.4}]
         }
         ota_pin $net $x1 $x2 $top
     }

@@ -16,23 +16,12 @@ set rf_length         175.6
 set rb_length         162.0
 set resistor_order    {DUMMY_L RF1 RF2 RF3 RF4 RF5 RB RF6 RF7 RF8 RF9 RF10 RF11 DUMMY_R}
 
-proc resistor_rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc resistor_pin {name layer x1 y1 x2 y2} {
-    resistor_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
 # metal2 tab from a head outward, with a via2 landing at its far end
 proc resistor_tab {x head_y direction} {
     set far [expr {$head_y + 1.6 * $direction}]
-    resistor_rect metal2 [expr {$x + 0.07}] [expr {min($head_y, $far)}] [expr {$x + 0.93}] [expr {max($head_y, $far)}]
+    shape_rect metal2 [expr {$x + 0.07}] [expr {min($head_y, $far)}] [expr {$x + 0.93}] [expr {max($head_y, $far)}]
     set via_y [expr {$head_y + 1.2 * $direction}]
-    resistor_rect via2 [expr {$x + 0.18}] [expr {$via_y - 0.31}] [expr {$x + 0.82}] [expr {$via_y + 0.31}]
+    shape_rect via2 [expr {$x + 0.18}] [expr {$via_y - 0.31}] [expr {$x + 0.82}] [expr {$via_y + 0.31}]
     return $via_y
 }
 
@@ -71,31 +60,31 @@ proc draw_hoap_core_resistors {} {
         }
         set via_y [resistor_tab $column($left) $head $direction]
         resistor_tab $column($right) $head $direction
-        resistor_rect metal3 [expr {$column($left) + 0.1}] [expr {$via_y - 0.4}] [expr {$column($right) + 0.9}] [expr {$via_y + 0.4}]
+        shape_rect metal3 [expr {$column($left) + 0.1}] [expr {$via_y - 0.4}] [expr {$column($right) + 0.9}] [expr {$via_y + 0.4}]
     }
 
     # string ends on metal4: pd above RF1, fb below RF11
     foreach {name net head direction} [list RF1 pd $head_high 1 RF11 fb $head_low -1] {
         set x $column($name)
         set via_y [resistor_tab $x $head $direction]
-        resistor_rect metal3 [expr {$x + 0.1}] [expr {$via_y - 0.4}] [expr {$x + 0.9}] [expr {$via_y + 0.4}]
-        resistor_rect via3 [expr {$x + 0.18}] [expr {$via_y - 0.31}] [expr {$x + 0.82}] [expr {$via_y + 0.31}]
+        shape_rect metal3 [expr {$x + 0.1}] [expr {$via_y - 0.4}] [expr {$x + 0.9}] [expr {$via_y + 0.4}]
+        shape_rect via3 [expr {$x + 0.18}] [expr {$via_y - 0.31}] [expr {$x + 0.82}] [expr {$via_y + 0.31}]
         set far [expr {$head + 6.0 * $direction}]
-        resistor_pin $net metal4 [expr {$x + 0.1}] [expr {min($via_y - 0.4 * $direction, $far)}] [expr {$x + 0.9}] [expr {max($via_y - 0.4 * $direction, $far)}]
+        shape_pin $net metal4 [expr {$x + 0.1}] [expr {min($via_y - 0.4 * $direction, $far)}] [expr {$x + 0.9}] [expr {max($via_y - 0.4 * $direction, $far)}]
     }
 
     # R_b heads straight up to metal4, nr above the array and vss below it
     set x $column(RB)
     foreach {head direction net} [list [expr {$rb_offset + $rb_length + 0.71}] 1 nr [expr {$rb_offset + 0.19}] -1 vss] {
-        resistor_rect metal2 [expr {$x + 0.07}] [expr {$head - 0.3}] [expr {$x + 0.93}] [expr {$head + 0.3}]
-        resistor_rect via2 [expr {$x + 0.18}] [expr {$head - 0.3}] [expr {$x + 0.82}] [expr {$head + 0.3}]
-        resistor_rect metal3 [expr {$x + 0.1}] [expr {$head - 0.4}] [expr {$x + 0.9}] [expr {$head + 0.4}]
-        resistor_rect via3 [expr {$x + 0.18}] [expr {$head - 0.3}] [expr {$x + 0.82}] [expr {$head + 0.3}]
+        shape_rect metal2 [expr {$x + 0.07}] [expr {$head - 0.3}] [expr {$x + 0.93}] [expr {$head + 0.3}]
+        shape_rect via2 [expr {$x + 0.18}] [expr {$head - 0.3}] [expr {$x + 0.82}] [expr {$head + 0.3}]
+        shape_rect metal3 [expr {$x + 0.1}] [expr {$head - 0.4}] [expr {$x + 0.9}] [expr {$head + 0.4}]
+        shape_rect via3 [expr {$x + 0.18}] [expr {$head - 0.3}] [expr {$x + 0.82}] [expr {$head + 0.3}]
         if {$direction > 0} {
-            resistor_pin nr metal4 [expr {$x + 0.1}] [expr {$head - 0.4}] [expr {$x + 0.9}] [expr {$head_high + 6.0}]
+            shape_pin nr metal4 [expr {$x + 0.1}] [expr {$head - 0.4}] [expr {$x + 0.9}] [expr {$head_high + 6.0}]
         } else {
-            resistor_rect metal4 [expr {$x + 0.1}] [expr {$head_low - 4.0}] [expr {$x + 0.9}] [expr {$head + 0.4}]
-            resistor_rect via3 [expr {$x + 0.18}] [expr {$head_low - 3.9}] [expr {$x + 0.82}] [expr {$head_low - 3.3}]
+            shape_rect metal4 [expr {$x + 0.1}] [expr {$head_low - 4.0}] [expr {$x + 0.9}] [expr {$head + 0.4}]
+            shape_rect via3 [expr {$x + 0.18}] [expr {$head_low - 3.9}] [expr {$x + 0.82}] [expr {$head_low - 3.3}]
         }
     }
 
@@ -106,9 +95,9 @@ proc draw_hoap_core_resistors {} {
         set outside [expr {$name eq "DUMMY_L" ? $x - 1.6 : $x + 1.6}]
         resistor_tab $x $head_low -1
         resistor_tab $x $head_high 1
-        resistor_rect metal3 [expr {min($x + 0.1, $outside)}] [expr {$head_high + 0.8}] [expr {max($x + 0.9, $outside)}] [expr {$head_high + 1.6}]
-        resistor_rect metal3 [expr {min($x + 0.1, $outside)}] [expr {$head_low - 1.6}] [expr {max($x + 0.9, $outside)}] [expr {$head_low - 0.8}]
-        resistor_rect metal3 [expr {min($outside, $outside + 0.8 * ($name eq "DUMMY_L" ? 1 : -1))}] [expr {$head_low - 4.2}] [expr {max($outside, $outside + 0.8 * ($name eq "DUMMY_L" ? 1 : -1))}] [expr {$head_high + 1.6}]
+        shape_rect metal3 [expr {min($x + 0.1, $outside)}] [expr {$head_high + 0.8}] [expr {max($x + 0.9, $outside)}] [expr {$head_high + 1.6}]
+        shape_rect metal3 [expr {min($x + 0.1, $outside)}] [expr {$head_low - 1.6}] [expr {max($x + 0.9, $outside)}] [expr {$head_low - 0.8}]
+        shape_rect metal3 [expr {min($outside, $outside + 0.8 * ($name eq "DUMMY_L" ? 1 : -1))}] [expr {$head_low - 4.2}] [expr {max($outside, $outside + 0.8 * ($name eq "DUMMY_L" ? 1 : -1))}] [expr {$head_high + 1.6}]
     }
-    resistor_pin vss metal3 -1.6 [expr {$head_low - 4.2}] [expr {$right_end + 1.6}] [expr {$head_low - 3.0}]
+    shape_pin vss metal3 -1.6 [expr {$head_low - 4.2}] [expr {$right_end + 1.6}] [expr {$head_low - 3.0}]
 }
