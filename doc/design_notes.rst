@@ -161,12 +161,17 @@ At ss the channel's step is about 81.2 nA, so the MSB trial sits on its threshol
 7 Run time
 ==========
 
-The CPU time of one run of the channel bench at 3.5 uA of ambient current is given in the table below. Each figure is the user time of one single-threaded ngspice process, with Icarus inside it under d_cosim, rerun outside the sign-off run from the run folder that ``signoff sim signoff/hoap.toml channel`` wrote at that corner, with the three corners running at once on this 8-core machine. A sign-off run starts one such run for each of four ambient currents at each corner, in parallel on the cores.
+The CPU time of one run of the channel bench at 3.5 uA of ambient current is given in the table below. Each figure is the user time of one single-threaded ngspice process, with Icarus inside it under d_cosim, rerun outside the sign-off run from the run folder that the CI run of section 7.1 wrote at that corner, with the three corners running at once on this 8-core machine. The first column is from the schematic with estimated wire loads, the second from the extracted core. A sign-off run starts one such run for each of four ambient currents at each corner, in parallel on the cores.
 
-=========  ===========  ============
-Corner     CPU time, s  Wall time, s
-=========  ===========  ============
-tt         25.8         26.5
-ss         27.2         27.9
-ff         25.0         25.8
-=========  ===========  ============
+=========  ======================  ===========================
+Corner     Schematic, CPU time, s  Extracted core, CPU time, s
+=========  ======================  ===========================
+tt         25.8                    36.4
+ss         27.2                    36.0
+ff         25.0                    33.8
+=========  ======================  ===========================
+
+7.1 Whole CI run
+----------------
+
+``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 8 min 21 s of wall time and 1957 s of user time on 8 cores, and ended with SIGNOFF OPEN for both configurations. Of this, the planted faults of signoff/hoap.toml took 310 s and its rows 165 s.

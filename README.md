@@ -12,7 +12,7 @@ A beta-multiplier reference with K = 4 and its own start-up branch biases the ch
 
 ## 2 Block diagram
 
-The channel is shown below. hoap_core contains the bias, the OTA and the feedback network, with the OTA output (out) and the far end of the feedback network (fb) on separate pins, so that a bench can break the loop there. The two are joined in hoap_afe.
+The channel is shown below. hoap_core contains the bias, the OTA and the feedback network, with the OTA output (out) and the far end of the feedback network (fb) on separate pins, so that a bench can break the loop there. The two are joined in hoap_afe. The start-up branch of the bias returns through a pin of its own (vss_startup), which hoap_afe joins to vss, so that a bench can read its current on the drawn core.
 
 ```
                  +----------------------- hoap_core -----------------------+
@@ -50,62 +50,74 @@ The ports of the channel, spice/hoap_afe.spice, are listed in the table below. A
 | clkc          | input     | comparator clock, decides on its rising edge          |
 | cmp           | output    | high when out is above vref                           |
 
-## 3 Results
+## 3 Drawn core
 
-The figures below come from the run of `signoff run signoff/hoap.toml -j 8` that `.ci/run` made in a fresh clone, on the schematics with estimated wire loads, junction areas and the kit's models. No block is drawn yet and the model is not built, so every figure is from the schematic, none from an extracted layout or the model. The limits are the specification's, and the last column says which rows are met.
+hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 365 µm by 277 µm, in four groups: the bias and the OTA on a lower row beside one rppd array, which holds the eleven R_f units with R_b among them, and a row of five equal cap_cmim units (C_c and the four C_f) above them. The input pair is a common-centroid array of single fingers with dummies, the K = 4 pair has M1 at its centroid, and the mirrors are interleaved with dummies. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS by Magic and netgen, and is extracted with capacitances only. Every channel bench simulates the extracted core, and the xschem leaves inside it carry no estimated wire loads. The failures met while drawing it are recorded in the design notes, section 5.
 
-| Row             | Figure                         | Limit          | tt 1.20 V 27 °C | ss 1.08 V 0 °C | ff 1.32 V 70 °C | Status                   |
-|-----------------|--------------------------------|----------------|-----------------|----------------|-----------------|--------------------------|
-| zt              | transimpedance, kΩ             | 375 to 625     | 496.7           | 544.0          | 450.7           | met                      |
-| bw              | −3 dB bandwidth, kHz           | ≥ 10           | 16.25           | 13.47          | 19.91           | met                      |
-| pm              | loop phase margin, °           | ≥ 55           | 71.6            | 74.3           | 68.0            | met                      |
-| noise           | input noise at 1 kHz, pA/√Hz   | ≤ 0.5          | 0.348           | 0.315          | 0.410           | met                      |
-| psrr (stretch)  | supply rejection at 1 kHz, dB  | ≥ 50           | 20.8            | 18.1           | 14.4            | missed at every corner   |
-| bias_settle     | bias within 10 %, µs           | ≤ 20           | 1.63            | 3.44           | 0.0             | met                      |
-| startup_off     | start-up branch current, nA    | ≤ 100          | 31.6            | 21.2           | 44.0            | met                      |
-| bias_restart    | restart from zero current, µs  | ≤ 20           | 3.73            | 3.88           | 3.06            | met (own row)            |
-| cal_time        | calibration done, µs           | ≤ 1000         | 650.0           | 650.0          | 650.0           | met                      |
-| cal_residual    | worst output error, mV         | ≤ 100          | 23.9            | 22.7           | 41.75           | met                      |
-| channel_corners | pulse transimpedance, kΩ       | 375 to 625     | 496.8           | 544.0          | 450.7           | met                      |
-| channel_typical | pulse transimpedance, kΩ       | 375 to 625     | 496.8           |                |                 | met                      |
-| idd             | supply current, µA             | ≤ 50           | 19.29           |                |                 | met                      |
-| dac_dnl         | worst DNL of 30 samples, LSB   | ≤ 0.5          |                 | 0.0818         |                 | met                      |
-| comp_offset     | offset sigma of 30 samples, mV | ≤ 10           |                 | 1.95           |                 | met                      |
+## 4 Results
+
+The figures below come from the run of `signoff run signoff/hoap.toml -j 8` that `.ci/run` made in a fresh clone of the sources as they stand here. Every bench that holds hoap_core simulates its extracted netlist (zt to idd in the table), while hoap_idac and hoap_comparator are schematics with estimated wire loads, so dac_dnl and comp_offset come from the schematic. The model is not built yet, so no figure comes from it. The limits are the specification's, and the last column says which rows are met.
+
+| Row             | Figure                         | Limit          | tt 1.20 V 27 °C | ss 1.08 V 0 °C | ff 1.32 V 70 °C | Source         | Status                   |
+|-----------------|--------------------------------|----------------|-----------------|----------------|-----------------|----------------|--------------------------|
+| zt              | transimpedance, kΩ             | 375 to 625     | 496.7           | 544.0          | 450.7           | extracted core | met                      |
+| bw              | −3 dB bandwidth, kHz           | ≥ 10           | 16.23           | 13.45          | 19.88           | extracted core | met                      |
+| pm              | loop phase margin, °           | ≥ 55           | 68.9            | 71.9           | 65.0            | extracted core | met                      |
+| noise           | input noise at 1 kHz, pA/√Hz   | ≤ 0.5          | 0.349           | 0.316          | 0.413           | extracted core | met                      |
+| psrr (stretch)  | supply rejection at 1 kHz, dB  | ≥ 50           | 21.2            | 17.7           | 16.7            | extracted core | missed at every corner   |
+| bias_settle     | bias within 10 %, µs           | ≤ 20           | 2.29            | 3.94           | 0.0             | extracted core | met                      |
+| startup_off     | start-up branch current, nA    | ≤ 100          | 31.6            | 21.2           | 43.7            | extracted core | met                      |
+| bias_restart    | restart from zero current, µs  | ≤ 20           | 3.76            | 3.91           | 3.49            | extracted core | met (own row)            |
+| cal_time        | calibration done, µs           | ≤ 1000         | 650.0           | 650.0          | 650.0           | extracted core | met                      |
+| cal_residual    | worst output error, mV         | ≤ 100          | 23.8            | 24.4           | 21.6            | extracted core | met                      |
+| channel_corners | pulse transimpedance, kΩ       | 375 to 625     | 496.8           | 544.0          | 450.7           | extracted core | met                      |
+| channel_typical | pulse transimpedance, kΩ       | 375 to 625     | 496.8           |                |                 | extracted core | met                      |
+| idd             | supply current, µA             | ≤ 50           | 18.98           |                |                 | extracted core | met                      |
+| dac_dnl         | worst DNL of 30 samples, LSB   | ≤ 0.5          |                 | 0.0818         |                 | schematic      | met                      |
+| comp_offset     | offset sigma of 30 samples, mV | ≤ 10           |                 | 1.95           |                 | schematic      | met                      |
 
 The channel rows run the whole channel with the logic under d_cosim for ambient currents from 0 to 3.5 µA, and the worst case is printed. At tt and 2.35 µA the search ends at code 23. The supply current is taken at 3.5 µA of ambient. The noise is an estimate from .noise.
 
-One row is not met. The stretch row psrr misses at every corner, because the cancelled ambient current follows the bias current, which moves by about 4.6 %/V with the supply (Design notes, section 2.2). A stretch row gates nothing, and the sign-off run prints it as missed with its figure at each corner.
+The drawn core has a configuration of its own, signoff/core.toml, in which its loop alone (row core_pm, core_loop bench, broken between out and fb with the photodiode and the channel's load on out) gives 68.8°, 71.7° and 64.9° of phase margin at tt, ss and ff on the extracted netlist, against at least 55°. In the same run DRC, LVS, extraction and the planted layout fault pass. The own measurement of LU.b and of the wide-metal spacing rules gives a worst substrate tie distance of 11.45 µm over 38 N+ areas, against 20 µm, and no spacing violation over 23 wide-line pairs.
 
-## 4 Use
+One row of the specification is not met. The stretch row psrr misses at every corner, because the cancelled ambient current follows the bias current, which moves by about 4.6 %/V with the supply (Design notes, section 2.2). A stretch row gates nothing, and the sign-off run prints it as missed with its figure at each corner.
+
+Runs outside CI are recorded in the design notes, section 6: the shortest bench of each block at five crossings of the corners' ranges, 300 mismatch samples of the DAC and the comparator, and the channel with the ambient at the MSB threshold. Every row held there. Five of those runs stopped with "Timestep too small" at a comparator clock edge and gave no figure: one of the 30 comparator samples at ss with bcs passives, and four of the 300 comparator samples at ss.
+
+## 5 Use
 
 The build and the runs are driven by make, as shown in the table below.
 
-| Command        | Action                                                                            |
-|----------------|-----------------------------------------------------------------------------------|
-| `make`         | netlists the xschem cells into build/netlist and compiles the logic for d_cosim   |
-| `make channel` | runs the whole channel at tt and prints final code, done time, residual and supply current |
-| `make test`    | runs the own tests, then `signoff run` whole on every configuration in signoff/   |
+| Command          | Action                                                                                   |
+|------------------|------------------------------------------------------------------------------------------|
+| `make`           | netlists the xschem cells into build/netlist, draws the core into build/layout and compiles the logic for d_cosim |
+| `make layout`    | draws the core with Magic into build/layout/hoap_core.gds and adds the rppd markers      |
+| `make channel`   | runs the whole channel at tt and prints final code, done time, residual and supply current |
+| `make crossings` | runs each block's shortest bench and the channel at five crossings of the corners, outside CI |
+| `make mismatch`  | runs dac_dnl and comp_offset with 300 mismatch samples at ss, outside CI                 |
+| `make test`      | runs the own tests and the own rule measurement on the core, then `signoff run` whole on every configuration in signoff/ |
 
-`.ci/run` checks the tools and calls `make test`, which took 316 s of wall time in a fresh clone on 8 cores. `make test` ends by printing signoff/pending.
+`.ci/run` checks the tools and calls `make test`, which took 8 min 21 s of wall time in a fresh clone on 8 cores. `make test` ends by printing signoff/pending.
 
-## 5 Sign-off
+## 6 Sign-off
 
-The project needs the `signoff` command of this machine, together with xschem, ngspice 45 with the kit's OSDI models, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at the three corners and the mismatch samples, compares the limits with the locked copy, applies the planted faults in tests/faults to a copy and requires each to fail its row.
+The project needs the `signoff` command of this machine, together with xschem, Magic, ngspice 45 with the kit's OSDI models, Icarus Verilog, a Python with KLayout's module (`$PYTHON_EXE`, /opt/eda/bin/python3 by default) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at the three corners and the mismatch samples, compares the limits with the locked copies, applies the planted faults in tests/faults to a copy and requires each to fail its row or check. signoff/hoap.toml signs off the channel, and signoff/core.toml the drawn core with DRC, LVS, extraction and its own loop.
 
-Only a run whose last line reads SIGNOFF PASS is signed off. At present the run ends SIGNOFF OPEN, because rows and parts listed in signoff/pending are not met or not built yet. These are the real-number model and its comparison with the transistors, the logic bench, reset test and flow, the drawn core with its layout checks and planted layout fault, and the own rule scripts. The run prints that list with each reason.
+Only a run whose last line reads SIGNOFF PASS is signed off. At present both runs end SIGNOFF OPEN, because rows and parts listed in signoff/pending are not met or not built yet. These are the real-number model and its comparison with the transistors, the logic bench, reset test and flow, the model half of the DAC fault and the logic fault. The four rows of the own rule measurement in signoff/core.toml stay open as well, because `signoff` refuses the figures of a command bench that reads no netlist, and this one reads the drawn GDS alone. `make test` runs the same measurement with `--check` in their place. The run prints the list with each reason.
 
-## 6 Files
+## 7 Files
 
 The project is organised as given in the table below.
 
-| Path                     | Contents                                                            |
-|--------------------------|---------------------------------------------------------------------|
-| xschem/                  | leaf schematics, one block a file                                   |
-| spice/hoap_afe.spice     | the channel, hand-written                                           |
+| Path                       | Contents                                                          |
+|----------------------------|-------------------------------------------------------------------|
+| xschem/                    | leaf schematics, one block a file                                 |
+| layout/                    | the Magic script of the drawn core, one file a group              |
+| spice/hoap_afe.spice       | the channel, hand-written                                         |
 | spice/hoap_sar_cosim.spice | the logic as a d_cosim instance                                   |
-| rtl/hoap_sar.sv          | successive-approximation logic                                      |
-| benches/                 | ngspice benches and the bench photodiode model                      |
-| scripts/                 | DNL measurement, DAC array and symbol generators                    |
-| signoff/                 | sign-off configuration, locked limits and the pending list          |
-| tests/                   | own tests, test cases and planted faults                            |
-| doc/                     | design review and design notes                                      |
+| rtl/hoap_sar.sv            | successive-approximation logic                                    |
+| benches/                   | ngspice benches, the bench photodiode model, the d_cosim wrapper of the logic and the crossing corners |
+| scripts/                   | DNL and layout rule measurements, rppd marker, DAC array and symbol generators |
+| signoff/                   | sign-off configurations, locked limits and the pending list       |
+| tests/                     | own tests, test cases and planted faults                          |
+| doc/                       | design review and design notes                                    |
