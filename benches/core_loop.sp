@@ -22,10 +22,12 @@ Iinj   0 out dc 0 ac 0
 * The DAC and the comparator are not part of this configuration. ibdac sinks
 * into a PMOS diode as it does into the DAC reference, and out carries the
 * gate of one comparator input device, held in inversion for the larger load,
-* besides the outside 2 pF and the wire load that the channel gives it.
+* besides the outside 2 pF and the wire load that the channel gives it. With
+* no comparator, the input of the logic's reading buffer is held low.
 XMreference ibdac ibdac vdd vdd sg13_lv_pmos w=4u l=10u ng=1 m=1
 XMcomparator vdd out vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
 xload  vdd 0 out vref cmp channel_loads
+Vcmp   cmp 0 dc 0
 xwire  out 0 cparasitic C=80f
 xwirepd pd 0 cparasitic C=50f
 xpd    pd 0 photodiode iamb=0

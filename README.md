@@ -112,7 +112,7 @@ The project is organised as given in the table below.
 | Path                       | Contents                                                          |
 |----------------------------|-------------------------------------------------------------------|
 | xschem/                    | leaf schematics, one block a file                                 |
-| layout/                    | the Magic script of the drawn core, one file a group              |
+| layout/                    | the Magic script of the drawn core, one file a group, with shared shape procedures |
 | spice/hoap_afe.spice       | the channel, hand-written                                         |
 | spice/hoap_sar_cosim.spice | the logic as a d_cosim instance                                   |
 | rtl/hoap_sar.sv            | successive-approximation logic                                    |
