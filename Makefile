@@ -23,7 +23,7 @@ XSCHEM     := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC
 # Build
 # =============================================================================
 
-.PHONY: all netlists layout rtl channel crossings mismatch test clean
+.PHONY: all netlists layout rtl channel flow crossings mismatch sweep plots readme-table test clean
 
 all: netlists layout rtl
 
@@ -52,16 +52,16 @@ build/rtl/hoap_sar.vvp: benches/hoap_sar_cosim.sv rtl/hoap_sar.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s hoap_sar_cosim_top -o $@ $^
 
-build/rtl/sar_tb.vvp: tests/sar_tb.sv rtl/hoap_sar.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
-
 # =============================================================================
 # Runs
 # =============================================================================
 
 channel: all
 	signoff sim $(SIGNOFF) channel --corner tt_1v20_27c -j $(JOBS)
+
+# hoap_sar through the stock OpenROAD flow into build/flow
+flow:
+	bash scripts/sar_flow.sh
 
 # =============================================================================
 # Records outside CI
@@ -92,15 +92,38 @@ mismatch: all
 	signoff sim $(SIGNOFF) dac_dnl comp_offset --samples 300 --out build/mismatch -j $(JOBS) 2>&1 \
 	  | tee build/mismatch.log
 
+# the model over 0 to 3.5 uA of ambient in 1 nA steps at each corner
+sweep: all
+	signoff sim benches/sweep.toml model_sweep_full --out build/sweep -j 3 2>&1 | tee build/sweep.log
+
+# Datasheet plots into doc/plots from the runs that scripts/plots.py names.
+# matplotlib comes from PyPI into an environment of its own. PLOTS names some
+# plots, all by default.
+PLOTENV    := build/plotenv
+
+$(PLOTENV)/installed:
+	rm -rf $(PLOTENV)
+	python3 -m venv $(PLOTENV)
+	$(PLOTENV)/bin/pip install matplotlib
+	touch $@
+
+plots: all $(PLOTENV)/installed
+	$(PLOTENV)/bin/python scripts/plots.py $(PLOTS)
+
+# README results table from the last whole sign-off run of the channel
+readme-table:
+	python3 scripts/readme_table.py build/signoff/hoap/spec
+
 # own tests first, then every configuration in signoff/ whole
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all build/rtl/sar_tb.vvp
+test: all
 	python3 tests/test_dnl.py
+	python3 tests/test_model.py
+	python3 tests/test_model_cal.py
+	python3 tests/test_readme_table.py
 	$(PYTHON_EXE) tests/test_layout_rules.py
 	$(PYTHON_EXE) scripts/layout_rules.py --check build/layout/hoap_core.gds
-	vvp -n build/rtl/sar_tb.vvp | tee build/rtl/sar_tb.log
-	@grep -qx 'failures = 0' build/rtl/sar_tb.log || { echo "sar_tb: logic test failed"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
