@@ -75,6 +75,21 @@ A ``>`` or ``<`` inside a ``let`` or ``if`` line of a ``.control`` block is read
 
 d_cosim starts Icarus with every input at 0, so a reset held low from time zero has no falling edge and the flops stay unknown. The image used in the channel therefore has as its top hoap_sar_cosim_top, a wrapper kept with the benches. The wrapper holds the reset of hoap_sar high for the first nanosecond and keeps the ports of hoap_sar in their order, so the product RTL carries no simulation code and synthesis, the flow and the logic test see hoap_sar alone.
 
+4.4 Figures split by simulator notes
+------------------------------------
+
+The first run of model_dac at ss stopped because i_code_26 was not printed. ngspice wrote "Note: Starting dynamic gmin stepping" to stderr in the middle of the echoed line, and both streams went to one log. scripts/model_cal.py now keeps stdout and stderr in separate files and reads the figures from stdout alone, while it still searches both for errors.
+
+4.5 Package order in Icarus
+---------------------------
+
+Icarus compiles a package only ahead of the modules that import it. The parameter reader of the model (model/hoap_model_params.sv) is therefore named first on every compile line, in scripts/model_cal.py, benches/sar_bench.sh and tests/test_model.py.
+
+4.6 Clock gate without a gating check
+-------------------------------------
+
+OpenSTA infers no clock gating check on the AND gate that makes clkc, because the gated clock reaches a port and no register. The enable of the gate would then go untimed against clk, although a late enable cuts a comparator pulse. flow/hoap_sar/hoap_sar.sdc sets two data checks at the gate instead: the enable must settle before clk rises and may change only after clk has fallen there. In the flow run of section 6.6 every hold check, these two included, has at least 0.13 ns of slack at the fast corner and 0.38 ns at the slow corner.
+
 5 Drawn core
 ============
 
@@ -157,6 +172,33 @@ The DNL at the MSB step comes from the 64 currents that each sample writes, with
 --------------------------------
 
 At ss the channel's step is about 81.2 nA, so the MSB trial sits on its threshold near 2.60 uA of ambient. The channel bench ran on the extracted core at ss_1v08_0c with 2.58, 2.59, 2.60, 2.61 and 2.62 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=...``). The search ended at code 31, 31, 32, 32 and 32, with trimmed errors of 17.4, 22.9, 15.7, 10.2 and 4.8 mV, every run done at 650 us. A hand rerun of the 2.59 uA case that saved pd shows out at 1.055 V and pd at -0.354 V when the MSB trial begins at 170 us. The input is held by R_f there and does not reach the photodiode's forward clamp, and the trial still recovers and decides correctly within its 78 us.
+
+6.4 Model and transistors at the code-29 threshold
+--------------------------------------------------
+
+In the CI run the transistor channel ends at code 28 at ss with 2.35 uA of ambient, and the model at code 29, which the row model_code allows. The model's threshold of code 29 lies at 2.3466 uA, 3.6 nA below the ambient. The channel bench ran on the extracted core at ss_1v08_0c with 2.355, 2.360, 2.365 and 2.370 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=...``) and ended at code 29 in every run, with trimmed levels of 333.08, 335.80, 338.52 and 341.24 mV. The model's code currents give the same levels within 0.01 mV, so the channel's threshold lies 4 nA to 9 nA above the model's, 2 mV to 5 mV at out. The DAC currents agree, and the difference is in the comparator's decision inside the channel (its kickback and the source impedance of vref), which the model takes as the static offset of comp_offset alone.
+
+6.5 Full model sweep
+--------------------
+
+``make sweep`` ran the model over 0 to 3.5 uA of ambient in 1 nA steps, 3501 calibrations at each corner, with parameters from the block simulations at that corner (``signoff sim benches/sweep.toml model_sweep_full --out build/sweep -j 3``, 107 s of wall time for the three corners). The results are given in the table below. No run failed.
+
+=========  ==============  ==================  ====================
+Corner     Worst residual  Codes returned      Codes never returned
+=========  ==============  ==================  ====================
+tt         25.28 mV        0 to 35             none
+ss         24.39 mV        0 to 43             none
+ff         31.88 mV        0 to 25             none
+=========  ==============  ==================  ====================
+
+The same bench in 10 nA steps (row model_residual, CI run) gives 24.89, 22.39 and 31.77 mV. With the ideal parameters of tests/cases/ideal.params, three ambients within 3 nA of a code edge (1.600, 3.197 and 3.198 uA) give the neighbouring code, because a trial that starts from a railed output settles only to about 1 mV in its 78 us. The model's tests and sar_bench therefore keep their ambients away from the edges.
+
+The model_sweep bench also ran at the two crossings of transistors against passives (``signoff sim benches/crossings.toml model_sweep --corner ...``). At ss MOS with bcs passives R_f is 445.27 kohm and the step 99.80 nA, and at ff MOS with wcs passives 550.67 kohm and 113.82 nA, so the output step is 44.4 mV and 62.7 mV against 44.0 mV and 61.9 mV at the corners of the same transistors. The worst residuals are 21.82 and 31.96 mV, with no code missing.
+
+6.6 Flow run of the logic
+-------------------------
+
+``scripts/sar_flow.sh`` took hoap_sar through the stock flow in 78 s, 43 s of it in the flow itself, with two cores. The routed design has no detailed-route violation, and with a 5 % derate the worst setup slack is 498.96 ns at the slow library corner and 499.46 ns at the fast one, the worst hold slack 0.38 ns and 0.13 ns. The worst hold path at the fast corner runs from the done flop to itself. The die is 10,208 um² with 108 cells of 1,533 um², and the leakage is 83.3 nW at the slow corner and 48.6 nW at the fast one.
 
 7 Run time
 ==========

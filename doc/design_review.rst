@@ -24,7 +24,7 @@ The plan was worked through by hand, case by case, before any circuit was drawn.
      - A half-step unit that is on during the search only moves the decision thresholds, so the trimmed output stays between 0 and one step above 0.35 V (up to 100 mV at ff, 70 C with DNL and offset).
      - risks cal_residual
      - The half-step unit is switched by done, after the last decision, in the circuit (half input of hoap_idac, buffered from done in hoap_afe) and in the model.
-     - channel at four ambients and three corners (rows cal_residual and channel_corners). The model sweep of the ambient in 1 nA steps comes with the model.
+     - channel at four ambients and three corners (rows cal_residual and channel_corners), the model sweep in 10 nA steps at every corner (row model_residual), and ``make sweep`` in 1 nA steps, whose worst residual is 31.9 mV at ff (design notes, section 6.5).
    * - R2
      - A DAC unit sized for 3 sigma of DNL fails one set of 30 fixed samples with 8 % to 26 % probability at ss, 0 C.
      - risks dac_dnl

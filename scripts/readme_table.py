@@ -212,7 +212,13 @@ def make_table(rows, values, netlists, shown_folder):
         found = values.get(row["name"], [])
         worst, where = (with_unit(number(worst_of(row, found)[0]), row.get("unit", "")),
                         worst_of(row, found)[1]) if found else ("", "")
-        cells = [row["name"], limit_text(row), worst, where, source(row, netlists, bool(found)), status(row, found)]
+        origin = source(row, netlists, bool(found))
+
+        # The logic's commands run once, at no corner, although the table
+        # files them under the typical one.
+        if origin == "logic" and found:
+            where = "one run, no corner"
+        cells = [row["name"], limit_text(row), worst, where, origin, status(row, found)]
         lines.append("| " + " | ".join(escape(cell) for cell in cells) + " |")
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,256 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   Hoap receive channel datasheet
+.. ----------------------------------------------------------------------------
+
+==========================
+Hoap receive channel
+==========================
+
+1 Description
+=============
+
+Hoap is the receive channel of a wearable heart-rate chip on IHP SG13G2. A 500 kΩ transimpedance amplifier holds the photodiode at a 0.35 V virtual ground, and at power-up a 6-bit current DAC, set by a successive-approximation search, cancels the ambient photocurrent. The output then rests within half a DAC step of 0.35 V, and the swing above it is left for the pulsatile LED signal. The channel runs from 1.08 V to 1.32 V over 0 °C to 70 °C on sg13_lv devices, the kit's rppd resistors and its cap_cmim capacitors.
+
+The design rests on ratio tracking. A beta multiplier with K = 4 sets the bias current to about 1.16·U_T·ln K / R_b, and the DAC step is a tenth of it. R_b is an rppd unit of the same width and orientation as the units of R_f, drawn in the same array, so the output step I_LSB·R_f does not move with the sheet resistance of rppd. It grows with absolute temperature only, together with the bias current. The table below gives the output step at the corners and at the two crossings in which the passives run against the transistors, from the block simulations of the model (section 8), with the extracted core and the DAC as a schematic.
+
+================================  ========  ==========  ===========
+Corner                            R_f, kΩ   step, nA    step at out
+================================  ========  ==========  ===========
+tt, 1.20 V, 27 °C                 496.75    99.16       49.3 mV
+ss, 1.08 V, 0 °C, wcs passives    544.04    80.91       44.0 mV
+ss, 1.08 V, 0 °C, bcs passives    445.27    99.80       44.4 mV
+ff, 1.32 V, 70 °C, bcs passives   450.69    137.23      61.9 mV
+ff, 1.32 V, 70 °C, wcs passives   550.67    113.82      62.7 mV
+================================  ========  ==========  ===========
+
+R_f moves by 18 % between the passive corners, while the output step moves by 1 %. The half-step unit, switched on by done after the search, then centres the residual, so the trimmed output lies within about half a step of 0.35 V, 32 mV at the hot corner in the model.
+
+2 Block diagram
+===============
+
+The channel is shown below. hoap_core contains the bias, the OTA and the feedback network and is the drawn block. The DAC and the comparator are xschem schematics, and hoap_afe, a hand-written SPICE subcircuit, joins them and buffers every digital crossing with a kit cell. hoap_sar is synthesisable SystemVerilog.
+
+::
+
+                 +----------------------- hoap_core -----------------------+
+                 |  +-----------+  pbias   +----------+                    |
+                 |  | hoap_bias |--------->| hoap_ota |------------------------ out ---+--> out
+                 |  +-----------+          |          |                    |          |
+     vref -------------------------------->|+         |  +---------------+ |          |
+                 |        |          +---->|-         |  | hoap_feedback | |          |
+     pd --+--------------------------+     +----------+  | 500 k || 20 p |---- fb ----+
+          |      |        |          +------------------>|               | |          |
+          |      |        |                              +---------------+ |          |
+          |      +--------|------------------------------------------------+          |
+          |               | ibdac                                                     |
+          |        +-----------+                        +-----------------+           |
+          +--------| hoap_idac |                        | hoap_comparator |<-- inp ---+
+                   +-----------+                        |                 |<-- inn = vref
+                         ^                              |                 |<-- clkc
+                         | code5..code0, done           +-----------------+
+                         |                                       | cmp
+                   +-----------+                                 |
+      clk, rst_n ->| hoap_sar  |<--------------------------------+
+                   +-----------+
+
+3 Pins
+======
+
+The pins of the analog channel hoap_afe and of the logic hoap_sar are listed in the table below.
+
+==============  =========  ==========  ====================================================
+Pin             Block      Direction   Function
+==============  =========  ==========  ====================================================
+vdd, vss        both       supply      1.08 V to 1.32 V
+pd              hoap_afe   input       photodiode cathode, held at vref
+vref            hoap_afe   input       0.35 V reference
+out             hoap_afe   output      transimpedance output, 0.35 V after trim
+code5..code0    hoap_afe   input       DAC code, from hoap_sar
+done            hoap_afe   input       search finished, switches the half-step unit on
+clkc            hoap_afe   input       comparator clock, decision on its rising edge
+cmp             hoap_afe   output      high when out lies above vref
+clk             hoap_sar   input       12.5 kHz, 2 µs high phase
+rst_n           hoap_sar   input       power-on reset, asserted low, asynchronous
+cmp             hoap_sar   input       comparator decision
+code[5:0]       hoap_sar   output      DAC code, changes on the falling edge of clk
+done            hoap_sar   output      raised after the last decision
+clkc            hoap_sar   output      clk gated to the six trials
+==============  =========  ==========  ====================================================
+
+4 Operating conditions
+======================
+
+The channel is specified under the conditions in the table below. The corners of the sign-off runs are tt at 1.20 V and 27 °C, ss with wcs rppd and MIM at 1.08 V and 0 °C, and ff with bcs rppd and MIM at 1.32 V and 70 °C.
+
+======================  ==================  ================================================
+Condition               Value               Note
+======================  ==================  ================================================
+supply vdd              1.08 V to 1.32 V
+temperature             0 °C to 70 °C
+reference vref          0.35 V              through 1 kΩ in every bench
+photodiode              10 pF               dark current 1 nA at 27 °C, doubling every 10 °C
+ambient photocurrent    0 to 3.5 µA
+output load             2 pF                plus the comparator, in every bench
+clock clk               12.5 kHz            2 µs high, 5 ns edges through 1 kΩ
+supply ramp             10 µs               rst_n released 2 µs after its end
+======================  ==================  ================================================
+
+5 Electrical characteristics
+============================
+
+The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, on the sources as committed here. Every bench that holds hoap_core simulates its extracted netlist, with the DAC, the comparator and the kit buffers as schematics. dac_dnl and comp_offset judge the schematics of the DAC and the comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 8). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The limits are the specification's.
+
+=================================  ========  ========  ========  ===============  ==============
+Parameter                          Min       Typ       Max       Limit            Source
+=================================  ========  ========  ========  ===============  ==============
+transimpedance at 100 Hz, kΩ       450.7     496.7     544.0     375 to 625       extracted core
+−3 dB bandwidth, kHz               13.45     16.23     19.88     ≥ 10             extracted core
+loop phase margin, °               65.0      68.9      71.9      ≥ 55             extracted core
+input noise at 1 kHz, pA/√Hz       0.316     0.349     0.413     ≤ 0.5            extracted core
+PSRR at 1 kHz, dB (stretch)        16.7      21.2      21.2      ≥ 50             extracted core
+bias settling after ramp, µs       0         2.29      3.94      ≤ 20             extracted core
+start-up branch current, nA        21.2      31.6      43.7      ≤ 100            extracted core
+bias restart from zero, µs         3.49      3.76      3.91      ≤ 20 (own row)   extracted core
+calibration done, µs               650.0     650.0     650.0     ≤ 1000           extracted core
+output error after trim, mV        1.9       23.8      24.4      ≤ 100            extracted core
+pulse transimpedance, kΩ           450.7     496.8     544.0     375 to 625       extracted core
+supply current, µA                           18.98               ≤ 50             extracted core
+DAC DNL, 30 samples, LSB                               0.0818    ≤ 0.5            schematic
+comparator offset sigma, mV                            1.95      ≤ 10             schematic
+model code against transistors     0         0         1         ≤ 1 LSB          model
+model residual, 10 nA sweep, mV    22.4      24.9      31.8      ≤ 100 (own row)  model
+codes never returned               0         0         0         0 (own row)      model
+=================================  ========  ========  ========  ===============  ==============
+
+The typical output error is the worst of the four ambient currents at tt. The supply current is taken at tt with 3.5 µA of ambient after calibration, and the logic's own supply current is not in it. Its leakage is 83.3 nW at the slow library corner and 48.6 nW at the fast one, from the flow's power report (section 9). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Matching is judged at ss, 1.08 V and 0 °C alone, on 30 fixed-seed mismatch samples.
+
+6 Typical characteristics
+=========================
+
+The plots are made by ``make plots`` (scripts/plots.py), which names the run behind each of them in doc/plots/runs.txt. The transimpedance against frequency at the three corners is shown below. It comes from the tia_ac bench on the extracted core at code 0.
+
+.. figure:: plots/zt_frequency.png
+
+   Transimpedance against frequency, extracted core
+
+The input-referred current noise is shown below, from the tia_noise bench with a swept .noise analysis added, on the extracted core with the photodiode dark and the half-step unit on.
+
+.. figure:: plots/noise.png
+
+   Input current noise density, estimate from .noise, extracted core
+
+The DNL of the DAC over the 300 fixed-seed mismatch samples of ``make mismatch`` at ss, 1.08 V and 0 °C is shown below. The worst sample reaches 0.1227 LSB. The DAC is a schematic with estimated wire loads.
+
+.. figure:: plots/dnl.png
+
+   DAC DNL against code, 300 mismatch samples, schematic
+
+7 Calibration
+=============
+
+The bench ramps vdd in 10 µs and releases rst_n at 12 µs. hoap_sar holds code 0 for one clock period while the bias settles, then tries bits 5 to 0 in turn, one a clock period, and keeps a bit when cmp is high. The comparator decides at the rising edge of clkc and the code changes at the falling edge of clk, so each trial settles for 78 µs. After the sixth decision done is raised, clkc stays low and the half-step unit is switched on. The sequence is given in the table below, with the times of the channel bench, which are the same at every corner.
+
+=========================================  ==========
+Event                                      Time
+=========================================  ==========
+supply ramp ends                           10 µs
+rst_n released                             12 µs
+first falling edge of clk after release    90 µs
+MSB trial starts (code 32)                 170 µs
+last decision, done raised                 650 µs
+output settled, 5 τ with τ ≤ 11.8 µs       ≤ 710 µs
+specification                              1000 µs
+=========================================  ==========
+
+A calibration against 2.35 µA of ambient at tt is shown below, with a 0.5 µA pulse after it. The code steps through 32, 16, 24, 20, 22 and ends at 23, and the pulse lifts out by 248 mV, which is 496.8 kΩ.
+
+.. figure:: plots/calibration.png
+
+   Calibration at tt with 2.35 µA of ambient, extracted core, logic under d_cosim
+
+8 Real-number model
+===================
+
+The model in model/ is written in SystemVerilog with real numbers, one block a file, and runs in Icarus with the product logic hoap_sar. Its equations are those of the channel:
+
+* hoap_bias_model gives the bias current I_B.
+* hoap_idac_model gives I_DAC = (I_code(c) + half·I_half)·I_B / I_B,cal, from 64 code currents and the half-step unit.
+* hoap_tia_model holds pd at the virtual ground V_G while out lies inside its limits, and out settles towards V_G + R_f·(I_amb + I_dark − I_DAC) with τ = R_f·C_f. When out reaches out_high or out_low, out stays there and pd moves towards out + R_f·(I_DAC − I_amb − I_dark) with τ = R_f·(C_f + C_in), held between the photodiode's forward clamp pd_low and the DAC's compliance pd_high. The loop closes again when pd crosses V_G.
+* hoap_comparator_model sets cmp to out > vref + V_OS at the rising edge of clkc.
+
+The stage is solved with a fixed 100 ns step by the exact update of a first-order system. Every parameter is read at run time from a parameter file (``+model_params=FILE``) with one ``name value`` line each, and a missing, repeated, unknown or unreadable entry stops the run. scripts/model_cal.py writes the file from block simulations at the corner, through the same netlists as every other bench: model_tia (V_G, I_dark, R_f from the transimpedance at 10 Hz, C_f from the −3 dB frequency, and the limits from two railed operating points), model_tia_open (C_in from the admittance of pd with the loop open), model_dac (the 64 code currents, the half-step unit and I_B on the core's own bias, into V_G), and comp_offset (V_OS). The table below gives the parameters at the corners.
+
+===============  ==========  ==========  ==========
+Parameter        tt          ss          ff
+===============  ==========  ==========  ==========
+I_B              0.9996 µA   0.8123 µA   1.3989 µA
+DAC step         99.16 nA    80.91 nA    137.23 nA
+I_half           0.492 LSB   0.492 LSB   0.491 LSB
+R_f              496.75 kΩ   544.04 kΩ   450.69 kΩ
+C_f              19.75 pF    21.75 pF    17.77 pF
+C_in             10.93 pF    11.18 pF    11.10 pF
+V_G              349.98 mV   350.00 mV   349.97 mV
+out_low          7.1 mV      5.8 mV      10.8 mV
+out_high         1.170 V     1.050 V     1.292 V
+pd_low           −0.488 V    −0.578 V    −0.289 V
+pd_high          1.147 V     1.034 V     1.262 V
+I_dark           1.000 nA    0.154 nA    19.70 nA
+V_OS             0.000 mV    −0.002 mV   0.305 mV
+===============  ==========  ==========  ==========
+
+C_f is the value that gives the model the channel's own bandwidth, and it lies within 1.3 % of the drawn 20 pF at tt. V_OS is the comparator's systematic offset, because the corners carry no mismatch.
+
+The model_cal bench runs the block simulations, the transistor channel with the logic under d_cosim at 2.35 µA of ambient, and the model at the same ambient, and prints code_error. The final codes are given in the table below.
+
+=========  ===================  =====  ==========
+Corner     Transistor channel   Model  code_error
+=========  ===================  =====  ==========
+tt         23                   23     0
+ss         28                   29     1
+ff         17                   17     0
+=========  ===================  =====  ==========
+
+At ss, 2.35 µA lies 3.6 nA (0.045 LSB) above the model's threshold of code 29. The transistor channel returns 28 at 2.350 µA and 29 at 2.355 µA, so its threshold lies between 4 nA and 9 nA above the model's, which is 2 mV to 5 mV at out. The trimmed levels at those ambients agree with the model within 0.1 mV, so the difference lies in the comparator's decision inside the channel, which the model takes as its static offset alone (design notes, section 6.4).
+
+The model_sweep bench runs the model over 0 to 3.5 µA in 10 nA steps at each corner in CI and prints the worst residual and the codes that the search never returns. ``make sweep`` runs the same in 1 nA steps, 3501 calibrations a corner, shown below. The worst residual is 25.3 mV at tt, 24.4 mV at ss and 31.9 mV at ff, and every code from 0 to the one returned at 3.5 µA (35, 43 and 25) is returned.
+
+.. figure:: plots/model_residual.png
+
+   Output error after trim against ambient current, model, 1 nA steps
+
+9 Logic
+=======
+
+hoap_sar holds the search in four phases (armed, settle, search, finished) on flops clocked by the falling edge of clk, with an asynchronous reset. clkc is clk gated by an enable flop that moves only while clk is low. The results of its checks are given in the table below.
+
+==========================  ===============================================  ===========
+Check                       Run                                              Result
+==========================  ===============================================  ===========
+self-checking bench         sar_bench, 192 calibrations on the model         0 failures
+reset test                  sar_reset, Icarus, cmp unknown in reset          0 unknown
+route                       sar_flow, stock OpenROAD flow                    0 violations
+setup slack, slow / fast    sar_flow, 5 % derate                             499.0 / 499.5 ns
+hold slack, slow / fast     sar_flow, 5 % derate                             0.38 / 0.13 ns
+==========================  ===============================================  ===========
+
+sar_bench runs the model with ideal parameters (tests/cases/ideal.params) at both sides of the threshold of every code, at a tenth of a step, and checks the code after every falling edge, the six clkc pulses, done and the half-step enable. The flow (scripts/sar_flow.sh) uses the kit's slow_1p08V_125C and fast_1p32V_m40C libraries, and times each corner alone on the routed design with its parasitics. Its die is 10,208 µm² with 108 cells of 1,533 µm².
+
+10 Layout
+=========
+
+hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 365 µm by 277 µm. The bias and the OTA sit on the lower row beside the rppd array, which holds the eleven units of R_f with R_b among them, and a row of five equal cap_cmim units (C_c and the four units of C_f) lies above. The input pair is a common-centroid array with dummies. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS, and is extracted with capacitances only (signoff/core.toml). On the extracted core alone its loop gives 68.8°, 71.7° and 64.9° of phase margin at tt, ss and ff. The own measurement of LU.b gives a worst tie distance of 11.45 µm over 38 N+ areas, and the wide-metal spacing measurement finds no violation over 23 wide-line pairs.
+
+.. figure:: plots/layout.png
+
+   hoap_core, 365 µm by 277 µm
+
+11 Not met and not built
+========================
+
+PSRR misses its stretch row at every corner, with 16.7 dB to 21.2 dB against 50 dB. The cancelled ambient current follows I_B, which moves by about 4.6 %/V with the supply, and three recorded attempts did not close the gap (design notes, section 2.2). A stretch row gates nothing.
+
+The four rows of the own layout rule measurement in signoff/core.toml stay open, because the sign-off command refuses the figures of a command bench that reads no netlist, and this one reads the drawn GDS alone. ``make test`` runs the same measurement with ``--check`` in their place.
+
+Some transient runs of the comparator stop with "Timestep too small" at a clock edge, in five mismatch samples run outside CI (design notes, sections 3.2 and 6). Every run in CI finishes.
+
+The DAC and the comparator are not drawn, and the channel's benches simulate them as schematics with estimated wire loads. The second LED channel with time-multiplexed cancellation is not built.
