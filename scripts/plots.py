@@ -184,6 +184,12 @@ def read_wrdata(path):
     return {name: values[:, column] for column, name in enumerate(names)}
 
 
+def limit_band(axes, limit, label):
+    for level in (limit, -limit):
+        axes.axhline(level, color="tab:red", linestyle="--", linewidth=1)
+    axes.plot([], [], color="tab:red", linestyle="--", linewidth=1, label=label)
+
+
 def save(figure, name):
     path = os.path.join(ROOT, PLOT_DIR, name)
     figure.savefig(path, dpi=DPI, metadata={"Software": None})
@@ -366,9 +372,7 @@ def plot_dnl():
               label=f"worst envelope of {len(curves)} samples")
     axes.plot(codes, curves.min(axis=0), color="tab:blue", linewidth=1.5)
     axes.plot([], [], color="0.6", linewidth=0.8, label="each sample")
-    for limit in (DNL_MAX, -DNL_MAX):
-        axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
-    axes.plot([], [], color="tab:red", linestyle="--", linewidth=1, label="limit, ±0.5 LSB")
+    limit_band(axes, DNL_MAX, "limit, ±0.5 LSB")
     axes.set_xlabel("Code")
     axes.set_ylabel("DNL (LSB)")
     axes.set_xlim(0, 64)
@@ -440,9 +444,7 @@ def plot_residual():
         records.append([("corner", corner), ("run", relative(os.path.dirname(path))), ("command", "make sweep"),
                         ("read", "result lines of model_sweep.log"), ("data", "the real-number model")])
 
-    for limit in (RESIDUAL_MV, -RESIDUAL_MV):
-        axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
-    axes.plot([], [], color="tab:red", linestyle="--", linewidth=1, label="limit, ±100 mV")
+    limit_band(axes, RESIDUAL_MV, "limit, ±100 mV")
     axes.set_xlabel("Ambient current (µA)")
     axes.set_ylabel("out − 0.35 V (mV)")
     axes.set_xlim(0, 3.5)
