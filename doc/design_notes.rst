@@ -216,4 +216,4 @@ ff         25.0                    33.8
 7.1 Whole CI run
 ----------------
 
-``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 8 min 21 s of wall time and 1957 s of user time on 8 cores, and ended with SIGNOFF OPEN for both configurations. Of this, the planted faults of signoff/hoap.toml took 310 s and its rows 165 s.
+``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 13 min 37 s of wall time and 2675 s of user time on 8 cores, and ended with SIGNOFF PASS for signoff/hoap.toml and SIGNOFF OPEN for signoff/core.toml, whose four own rule rows stay on the pending list. Of this, the planted faults of signoff/hoap.toml took 526 s and its rows 264 s. Within the rows, one model_cal run took 104 s to 111 s of wall time a corner (block simulations, the transistor channel and the model), one model_sweep run 62 s to 70 s, and the flow script 91 s. Its figures equal those of the run of ``make test`` in the working tree from which the datasheet and the README's table were written.
