@@ -90,6 +90,11 @@ Icarus compiles a package only ahead of the modules that import it. The paramete
 
 OpenSTA infers no clock gating check on the AND gate that makes clkc, because the gated clock reaches a port and no register. The enable of the gate would then go untimed against clk, although a late enable cuts a comparator pulse. flow/hoap_sar/hoap_sar.sdc sets two data checks at the gate instead: the enable must settle before clk rises and may change only after clk has fallen there. In the flow run of section 6.6 every hold check, these two included, has at least 0.13 ns of slack at the fast corner and 0.38 ns at the slow corner.
 
+4.7 Pending row under a stretch row
+-----------------------------------
+
+The missed stretch row psrr was first listed in signoff/pending as hoap:spec:psrr, and ``signoff run signoff/hoap.toml --only spec`` then failed with "nothing fails under the pending row", because a stretch row gates nothing. The row now stands in the pending list under the project's own key stretch_psrr with its best figure, so that ``make test`` still prints it.
+
 5 Drawn core
 ============
 
@@ -176,7 +181,7 @@ At ss the channel's step is about 81.2 nA, so the MSB trial sits on its threshol
 6.4 Model and transistors at the code-29 threshold
 --------------------------------------------------
 
-In the CI run the transistor channel ends at code 28 at ss with 2.35 uA of ambient, and the model at code 29, which the row model_code allows. The model's threshold of code 29 lies at 2.3466 uA, 3.6 nA below the ambient. The channel bench ran on the extracted core at ss_1v08_0c with 2.355, 2.360, 2.365 and 2.370 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=...``) and ended at code 29 in every run, with trimmed levels of 333.08, 335.80, 338.52 and 341.24 mV. The model's code currents give the same levels within 0.01 mV, so the channel's threshold lies 4 nA to 9 nA above the model's, 2 mV to 5 mV at out. The DAC currents agree, and the difference is in the comparator's decision inside the channel (its kickback and the source impedance of vref), which the model takes as the static offset of comp_offset alone.
+In the CI run the transistor channel ends at code 28 at ss with 2.35 uA of ambient, and the model at code 29, which the row model_code allows. The model's threshold of code 29 lies at 2.3466 uA, 3.6 nA below the ambient. The channel bench ran on the extracted core at ss_1v08_0c with 2.355, 2.360, 2.365 and 2.370 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=...``) and ended at code 29 in every run, with trimmed levels of 333.08, 335.80, 338.52 and 341.24 mV. The model's code currents give the same levels within 0.01 mV, so the channel's threshold lies 4 nA to 9 nA above the model's, 2 mV to 5 mV at out. The DAC currents agree, so the difference lies in the comparator's decision inside the channel, which the model takes as the static offset of comp_offset alone. Its cause inside the comparator was not traced further.
 
 6.5 Full model sweep
 --------------------

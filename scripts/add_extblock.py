@@ -45,4 +45,6 @@ if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit(__doc__)
     count = mark(sys.argv[1])
+    if count == 0:
+        sys.exit(f"add_extblock: no rppd body in {sys.argv[1]}, so nothing was marked")
     print(f"add_extblock: {count} resistors marked in {sys.argv[1]}")

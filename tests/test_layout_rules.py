@@ -153,6 +153,15 @@ class TieDistance(LayoutCase):
         self.assertAlmostEqual(figures["lub_worst_um"], 5.0, delta=0.01)
         self.assertEqual(figures["lub_areas"], 1)
 
+    # the worst of two areas, whichever is drawn first
+    def test_worst_area_in_both_orders(self):
+        near = nplus(0, 0) + tie(5, 0)
+        far = nplus(0, 40) + tie(15, 40)
+        for shapes in (near + far, far + near):
+            _, figures, _ = run(shapes)
+            self.assertAlmostEqual(figures["lub_worst_um"], 15.0, delta=0.01)
+            self.assertEqual(figures["lub_areas"], 2)
+
     def test_no_tie_fails(self):
         _, figures, plain = run(nplus(0, 0) + nplus(5, 0))
         self.assertEqual(figures["lub_worst_um"], float("inf"))

@@ -92,6 +92,14 @@ class ResultsTable(unittest.TestCase):
         self.assertTrue(text.startswith("# Channel\n\n## 4 Results\n\n<!-- results-table-start -->\n"))
         self.assertTrue(text.endswith("<!-- results-table-end -->\n\nText after the table.\n"))
 
+    # the worst figure of each row, whichever order the run wrote them in
+    def test_worst_in_both_orders(self):
+        header, *lines = VALUES.splitlines()
+        reversed_values = "\n".join([header, *reversed(lines)]) + "\n"
+        folder, result = self.generate(values=reversed_values)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn(EXPECTED_ROWS, folder.readme.read_text())
+
     def test_twice_gives_the_same_file(self):
         folder, _ = self.generate()
         first = folder.readme.read_text()
