@@ -133,7 +133,7 @@ The generator's vias on the end pads of the 0.15/60 pull-up devices put their me
 5.7 Own rule measurement as a command bench
 -------------------------------------------
 
-The own measurement of LU.b and of the wide-metal spacing rules (scripts/layout_rules.py) was set up as a command bench of signoff/core.toml with four rows. signoff refuses the figures of a command bench that never reads $SIGNOFF_NETLIST, and this measurement reads the drawn GDS alone, so the four rows stay on the pending list with a reason that starts with "tool:". make test runs the script with --check on the core instead, which fails on any violation and on a measurement that found no N+ area or no wide-line pair. On the present core it measures 38 N+ areas with a worst tie distance of 11.45 um, and 23 wide-line pairs with no violation.
+The own measurement of LU.b and of the wide-metal spacing rules (scripts/layout_rules.py) was first set up as a command bench of signoff/core.toml with four rows. signoff refuses the figures of a command bench that never reads $SIGNOFF_NETLIST, and this measurement reads the drawn GDS alone, so signoff/core.toml could never pass. The bench and its four rows were taken out of signoff/core.toml. make test runs the script with --check on the drawn core, before the sign-off runs, and fails on any violation and on a measurement that found no N+ area or no wide-line pair. On the core of that time it measured 38 N+ areas with a worst tie distance of 11.45 um, and 23 wide-line pairs with no violation.
 
 6 Records outside CI
 ====================

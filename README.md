@@ -123,7 +123,7 @@ The build and the runs are driven by make, as shown in the table below.
 
 The project needs the `signoff` command of this machine, together with xschem, Magic, ngspice 45 with the kit's OSDI models, Icarus Verilog, OpenROAD and Yosys with the stock OpenROAD flow under `$FLOW_HOME`, a Python with KLayout's module (`$PYTHON_EXE`, /opt/eda/bin/python3 by default) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at the three corners and the mismatch samples, compares the limits with the locked copies, applies the planted faults in tests/faults to a copy and requires each to fail its row or check. signoff/hoap.toml signs off the channel, and signoff/core.toml the drawn core with DRC, LVS, extraction and its own loop. The plots need matplotlib, which `make plots` installs from PyPI into build/plotenv.
 
-Only a run whose last line reads SIGNOFF PASS is signed off. The run of signoff/hoap.toml ends with SIGNOFF PASS, with every row met except the stretch row psrr and all five planted faults caught. The missed stretch row psrr is listed in signoff/pending under the project's own key stretch_psrr with its best figure, since `signoff` refuses a pending row under a row that gates nothing. The run of signoff/core.toml ends with SIGNOFF OPEN, because the four rows of the own rule measurement stay on signoff/pending: `signoff` refuses the figures of a command bench that reads no netlist, and this one reads the drawn GDS alone. `make test` runs the same measurement with `--check` in their place, and prints the pending list with each reason at its end.
+Only a run whose last line reads SIGNOFF PASS is signed off. The run of signoff/hoap.toml ends with SIGNOFF PASS, with every row met except the stretch row psrr and all five planted faults caught. The missed stretch row psrr is listed in signoff/pending under the project's own key stretch_psrr with its best figure, since `signoff` refuses a pending row under a row that gates nothing. The own measurement of LU.b and of the wide-metal spacing rules reads the drawn GDS alone and no netlist, so it is no `signoff` row. `make test` runs it with `--check` on the drawn core and fails on a violation, and it prints the pending list with each reason at its end.
 
 ## 7 Files
 
