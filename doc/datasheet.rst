@@ -98,7 +98,7 @@ supply ramp             10 µs               rst_n released 2 µs after its end
 5 Electrical characteristics
 ============================
 
-The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, on the sources as committed here. Every bench that holds hoap_core simulates its extracted netlist, with the DAC, the comparator and the kit buffers as schematics. dac_dnl and comp_offset judge the schematics of the DAC and the comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 8). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The limits are the specification's.
+The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, made on the earlier floorplan of the core (365 µm by 277 µm, section 10). On the present floorplan only tia_loop and tia_noise have been rerun, at ff_1v32_70c. They gave 65.06° of phase margin and 0.413 pA/√Hz, as in the table. Every bench that holds hoap_core simulates its extracted netlist, with the DAC, the comparator and the kit buffers as schematics. dac_dnl and comp_offset judge the schematics of the DAC and the comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 8). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The limits are the specification's.
 
 =================================  ========  ========  ========  ===============  ==============
 Parameter                          Min       Typ       Max       Limit            Source
@@ -238,11 +238,11 @@ sar_bench runs the model with ideal parameters (tests/cases/ideal.params) at bot
 10 Layout
 =========
 
-hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 365 µm by 277 µm. The bias and the OTA sit on the lower row beside the rppd array, which holds the eleven units of R_f with R_b among them, and a row of five equal cap_cmim units (C_c and the four units of C_f) lies above. The input pair is a common-centroid array with dummies. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS, and is extracted with capacitances only (signoff/core.toml). On the extracted core alone its loop gives 68.8°, 71.7° and 64.9° of phase margin at tt, ss and ff. The own measurement of LU.b gives a worst tie distance of 11.45 µm over 38 N+ areas, and the wide-metal spacing measurement finds no violation over 23 wide-line pairs.
+hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 295.7 µm by 192.9 µm (57,041 µm², the area figure of ``signoff run signoff/core.toml``). The rppd array, which holds the eleven units of R_f with R_b among them, stands at the left edge. The OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. All five capacitors are equal cap_cmim units. The present bias group occupies 73.4 µm by 73.0 µm of its slot, and the build stops with an error if the group outgrows the slot. The input pair is a common-centroid array with dummies. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS, and is extracted with capacitances only (signoff/core.toml). In the same run, the loop of the extracted core alone (core_loop) gives 68.8°, 71.7° and 64.9° of phase margin at tt, ss and ff. The own measurement of LU.b gives a worst tie distance of 11.45 µm over 38 N+ areas, and the wide-metal spacing measurement finds no violation over 23 wide-line pairs.
 
 .. figure:: plots/layout.png
 
-   hoap_core, 365 µm by 277 µm
+   hoap_core, 295.7 µm by 192.9 µm
 
 11 Not met and not built
 ========================

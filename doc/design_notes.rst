@@ -98,12 +98,12 @@ The missed stretch row psrr was first listed in signoff/pending as hoap:spec:psr
 5 Drawn core
 ============
 
-The core is drawn by layout/hoap_core.tcl with the kit's Magic device generators in four groups (bias, OTA, rppd array and capacitor row), and signed off in signoff/core.toml. Every transistor is a single-finger instance, so that the matched devices can be interleaved as the layout table of the architecture (Hoap receive channel: architecture, section 6) asks.
+The core is drawn by layout/hoap_core.tcl with the kit's Magic device generators in five groups (bias, OTA, rppd array, C_f row and C_c), and signed off in signoff/core.toml. Every transistor is a single-finger instance, so that the matched devices can be interleaved as the layout table of the architecture (Hoap receive channel: architecture, section 6) asks.
 
 5.1 Leaf changes before drawing
 -------------------------------
 
-The estimated wire loads left the three leaf schematics inside hoap_core, because the extraction now supplies them. C_c became a 57.7 um unit equal to the C_f units, so that the five capacitors sit in one row, and its value went from 5.4 pF to 5.0 pF. On the schematic the phase margin at ff went from 68.0 deg to 66.7 deg (tia_loop, ff_1v32_70c). The extracted core gives 65.0 deg in the same bench.
+The estimated wire loads left the three leaf schematics inside hoap_core, because the extraction now supplies them. C_c became a 57.7 um unit equal to the C_f units, so that the five capacitors could share one row (section 5.8 has the present floorplan), and its value went from 5.4 pF to 5.0 pF. On the schematic the phase margin at ff went from 68.0 deg to 66.7 deg (tia_loop, ff_1v32_70c). The extracted core gives 65.0 deg in the same bench.
 
 5.2 Start-up current read at a pin
 ----------------------------------
@@ -134,6 +134,17 @@ The generator's vias on the end pads of the 0.15/60 pull-up devices put their me
 -------------------------------------------
 
 The own measurement of LU.b and of the wide-metal spacing rules (scripts/layout_rules.py) was set up as a command bench of signoff/core.toml with four rows. signoff refuses the figures of a command bench that never reads $SIGNOFF_NETLIST, and this measurement reads the drawn GDS alone, so the four rows stay on the pending list with a reason that starts with "tool:". make test runs the script with --check on the core instead, which fails on any violation and on a measurement that found no N+ area or no wide-line pair. On the present core it measures 38 N+ areas with a worst tie distance of 11.45 um, and 23 wide-line pairs with no violation.
+
+5.8 Compacted floorplan
+-----------------------
+
+The first floorplan was 365 um by 277 um (101,250 um²) with its middle empty, because the five capacitors stood in one row above the 188 um rppd array. In the present one the array stands at the left edge over the full height. The OTA, C_c and the bias slot form the lower row, and the four C_f units lie in a row above the routing channel, which leaves 295.7 um by 192.9 um (57,041 um²). C_c became a cell of its own with its pins above the unit, so that it stands beside the OTA's z and out pins.
+
+The slot (bias_slot in layout/hoap_core.tcl) is 100 um by 95 um, and the build stops with an error when the bias group is larger. The present group of 73.4 um by 73.0 um stands at its lower left, and only the group's own risers cross the rest of the slot.
+
+The pd wire now rises straight from the OTA input past the C_f row, whose pin sits on it, to one line over the top of the R_f string. Its run on Metal3 and Metal4 from the OTA to R_f went from about 244 um to 148 um, and it crosses five trunks as before. nr used to run beside the pd line for 120 um at 3.25 um, and now does so for 20 um at 4 um. The vss trunk lies between the channel and the C_f bus, and nr leaves R_b above the resistor heads, so no wire crosses the bodies of the array. The wiring load on pd is nearly unchanged. A capacitance-only extraction of both layouts in Magic gives 131 fF on pd now, against 130 fF before.
+
+``signoff run signoff/core.toml -j 2`` on the new core passed DRC, LVS, extraction and the rf_via_missing fault. core_pm gave 68.8, 71.7 and 64.9 deg at tt, ss and ff, as before, and scripts/layout_rules.py --check measured 38 N+ areas with a worst tie distance of 11.45 um, and 23 wide-line pairs with no violation. At ff_1v32_70c on the extracted core, tia_loop gave 65.06 deg and tia_noise 0.4131 pA/rtHz (65.04 deg and 0.4131 pA/rtHz before).
 
 6 Records outside CI
 ====================

@@ -2,10 +2,11 @@
 # hoap_core.tcl   drawn core: bias, OTA and passives joined
 # -----------------------------------------------------------------------------
 
-# Run by `make layout` in build/layout, where it writes hoap_core.gds. The four
-# groups are drawn by the procedures of the files beside this one, placed in
-# two rows and joined by straight wires: Metal3 risers up from each group's
-# pins to one Metal4 trunk a net, and the trunks out to the pins of the core.
+# Run by `make layout` in build/layout, where it writes hoap_core.gds. The
+# groups are drawn by the procedures of the files beside this one and joined
+# by straight wires: Metal3 risers from each group's pins to one Metal4 trunk a
+# net in the channel between the rows, and the trunks out to the pins of the
+# core at its right edge.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here shapes.tcl]
@@ -28,33 +29,53 @@ proc core_port {path} {
     return $found
 }
 
+# instance with the lower left corner of its box at (x, y)
 proc core_place {cell instance x y} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell $cell
     identify $instance
+    return [core_bounds $instance]
+}
+
+proc core_bounds {instance} {
     select cell $instance
     set bounds [box values]
     select clear
     return $bounds
 }
 
+proc core_move {instance dx dy} {
+    select cell $instance
+    if {$dx != 0} {move [expr {$dx > 0 ? "e" : "w"}] [format %.3fum [expr {abs($dx)}]]}
+    if {$dy != 0} {move [expr {$dy > 0 ? "n" : "s"}] [format %.3fum [expr {abs($dy)}]]}
+    select clear
+    return [core_bounds $instance]
+}
+
 # Metal3 riser from a group pin up or down to a trunk, with Via3 onto it. The
-# capacitor pins are on Metal4 and take a Via3 of their own.
+# capacitor pins are on Metal4 and take a Via3 of their own at the end that
+# faces the trunk.
 proc core_riser {path trunk_y trunk_width} {
     lassign [core_port $path] x1 y1 x2 y2
     set middle [expr {($y1 + $y2) / 2.0}]
     set half [expr {$trunk_width / 2.0}]
-    shape_rect metal3 $x1 $middle $x2 [expr {$trunk_y + ($trunk_y > $middle ? $half : -$half)}]
-    core_via3 $x1 [expr {$trunk_y - $half}] $x2 [expr {$trunk_y + $half}]
-    if {[string match capacitors/* $path]} {
-        core_via3 $x1 $y1 $x2 [expr {$y1 + 2.0}]
-        shape_rect metal3 $x1 $y1 $x2 $middle
+    set up [expr {$trunk_y > $middle}]
+    set far [expr {$trunk_y + ($up ? $half : -$half)}]
+    if {[string match capacitors/* $path] || [string match compensation/* $path]} {
+        set near [expr {$up ? $y2 - 2.0 : $y1 + 2.0}]
+        set end [expr {$up ? $y2 : $y1}]
+        core_via3 $x1 $near $x2 $end
+        shape_rect metal3 $x1 $near $x2 $far
+    } else {
+        shape_rect metal3 $x1 $middle $x2 $far
     }
+    core_via3 $x1 [expr {$trunk_y - $half}] $x2 [expr {$trunk_y + $half}]
     return [list $x1 $x2]
 }
 
 proc core_via3 {x1 y1 x2 y2} {
-    shape_rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    shape_rect via3 [expr {min($x1, $x2) + 0.1}] [expr {min($y1, $y2) + 0.1}] \
+        [expr {max($x1, $x2) - 0.1}] [expr {max($y1, $y2) - 0.1}]
 }
 
 proc core_trunk {trunk_y trunk_width x1 x2} {
@@ -66,32 +87,39 @@ proc core_trunk {trunk_y trunk_width x1 x2} {
 # Floorplan
 # =============================================================================
 
-# Lower row: resistor array, OTA, bias. Upper row: the capacitors, whose pins
-# hang down into the routing channel between the rows.
-set group_gap     10.0
-set row_y         0.0
-set capacitor_x   60.0
-set capacitor_y   198.0
-set core_right    362.0
+# The rppd array stands at the left edge. The lower row holds the OTA, C_c and
+# the bias slot, and the C_f row lies above the channel with its pins hanging
+# down into it. The fb line runs under the lower row and up the right edge.
+# The slot is kept for the whole bias group, width by height, so the group may
+# grow up to it without moving anything else.
+set bias_slot     {100.0 95.0}
+set lane          4.0
+set group_gap     3.0
+set row_y         3.0
+set edge_gap      1.0
+set fb_width      2.0
+set pd_width      2.0
+set nr_width      1.0
 
-# trunk centre and width of each net in the channel
-array set trunk {
-    vss          {96.0  3.0}
-    vdd          {101.0 3.0}
-    pbias        {105.0 1.5}
-    vref         {108.0 1.5}
-    ibdac        {111.0 1.5}
-    vss_startup  {114.0 1.5}
-    out          {118.0 2.0}
-    z            {122.0 1.5}
-    fb_pin       {126.0 2.0}
-    nr           {190.0 1.5}
-    pd           {195.0 2.0}
-    fb           {-8.0  2.0}
+# Channel trunks from the bottom up, net and width. vref and pbias sit lowest
+# because their risers run beside the pd riser, and vss sits highest, between
+# the channel and the pd bus of the C_f row.
+set trunk_gap     1.0
+set trunk_order {
+    vref         1.5
+    pbias        1.5
+    vdd          3.0
+    out          2.0
+    z            1.5
+    ibdac        1.5
+    vss_startup  1.5
+    nr           1.5
+    vss          3.0
 }
 
 proc draw_hoap_core {} {
-    global group_gap row_y capacitor_x capacitor_y core_right trunk
+    global bias_slot lane group_gap row_y edge_gap fb_width pd_width nr_width
+    global trunk_gap trunk_order
 
     draw_hoap_core_bias
     draw_hoap_core_ota
@@ -101,12 +129,49 @@ proc draw_hoap_core {} {
     load hoap_core
     select top cell
     erase
-    set bounds [core_place hoap_core_resistors resistors 0.0 $row_y]
-    set bounds [core_place hoap_core_ota ota [expr {[lindex $bounds 2] + $group_gap}] $row_y]
-    set bounds [core_place hoap_core_bias bias [expr {[lindex $bounds 2] + $group_gap}] $row_y]
-    core_place hoap_core_capacitors capacitors $capacitor_x $capacitor_y
-    if {[lindex $bounds 2] + $group_gap > $core_right} {
-        error "lower row ends at [lindex $bounds 2] um, beyond the core pins"
+
+    # =========================================================================
+    # Groups
+    # =========================================================================
+
+    set resistors [core_place hoap_core_resistors resistors 0.0 0.0]
+    set ota [core_place hoap_core_ota ota [expr {[lindex $resistors 2] + $lane}] $row_y]
+    set ota_top [lindex $ota 3]
+
+    # C_c with its pins level with the OTA's
+    set compensation [core_place hoap_core_compensation compensation \
+        [expr {[lindex $ota 2] + $group_gap}] $row_y]
+    set compensation [core_move compensation 0 [expr {$ota_top - [lindex $compensation 3]}]]
+
+    # bias group in its slot
+    lassign $bias_slot slot_width slot_height
+    set slot_x [expr {[lindex $compensation 2] + $group_gap}]
+    lassign [core_place hoap_core_bias bias $slot_x $row_y] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    if {$width > $slot_width || $height > $slot_height} {
+        error [format "bias group is %.2f um x %.2f um, beyond its slot of %.2f um x %.2f um" \
+            $width $height $slot_width $slot_height]
+    }
+    set slot_right [expr {$slot_x + $slot_width}]
+    set slot_top [expr {$row_y + $slot_height}]
+    set fb_x1 [expr {$slot_right + $edge_gap}]
+    set fb_x2 [expr {$fb_x1 + $fb_width}]
+    set core_right [expr {$fb_x2 + $edge_gap}]
+
+    # channel
+    set y [expr {max($slot_top, $ota_top, [lindex $compensation 3]) + 1.5}]
+    foreach {net width} $trunk_order {
+        set trunk($net) [list [expr {$y + $width / 2.0}] $width]
+        set y [expr {$y + $width + $trunk_gap}]
+    }
+
+    # C_f row above the channel, its pd pin in line with the OTA's
+    set capacitors [core_place hoap_core_capacitors capacitors 0.0 $y]
+    set target [lindex [core_port ota/pd] 0]
+    set capacitors [core_move capacitors [expr {$target - [lindex [core_port capacitors/pd] 0]}] 0]
+    if {[lindex $capacitors 2] > $fb_x1 - $edge_gap} {
+        error "C_f row ends at [lindex $capacitors 2] um, over the fb riser"
     }
 
     # ==========================================================================
@@ -115,14 +180,14 @@ proc draw_hoap_core {} {
 
     # group pins on each net, and how far the trunk reaches
     set nets {
+        vref         {ota/vref}                           core
+        pbias        {ota/pbias bias/pbias}               -
         vss          {ota/vss bias/vss}                   core
         vdd          {ota/vdd bias/vdd}                   core
-        pbias        {ota/pbias bias/pbias}               -
-        vref         {ota/vref}                           core
+        out          {ota/out compensation/out}           core
+        z            {ota/z compensation/z}               -
         ibdac        {bias/ibdac}                         core
         vss_startup  {bias/vss_startup}                   core
-        out          {ota/out capacitors/out}             core
-        z            {ota/z capacitors/z}                 -
     }
     foreach {net pins reach} $nets {
         lassign $trunk($net) trunk_y width
@@ -139,62 +204,64 @@ proc draw_hoap_core {} {
         }
     }
 
-    # resistor array vss: its Metal3 line out to a riser right of the array
+    # resistor array vss: its Metal3 line out to a riser in the lane
     lassign [core_port resistors/vss] x1 y1 x2 y2
     lassign $trunk(vss) trunk_y width
     set riser [expr {$x2 + 1.0}]
     shape_rect metal3 $x2 $y1 [expr {$riser + 1.0}] $y2
     shape_rect metal3 $riser $y1 [expr {$riser + 1.0}] [expr {$trunk_y + $width / 2.0}]
     core_via3 $riser [expr {$trunk_y - $width / 2.0}] [expr {$riser + 1.0}] [expr {$trunk_y + $width / 2.0}]
-    core_trunk $trunk_y $width $riser [expr {$riser + 12.0}]
+    core_trunk $trunk_y $width $riser [lindex [core_port ota/vss] 2]
 
     # ==========================================================================
     # Photodiode node and R_b
     # ==========================================================================
 
-    # pd: the top of the R_f string and the C_f top plates on one Metal4 line
-    # above the channel, the OTA input on a riser, and the core pin at the
-    # left edge
-    lassign $trunk(pd) pd_y width
-    set half [expr {$width / 2.0}]
+    # pd: the OTA input rises straight past the C_f row, whose pin sits on the
+    # riser, to one Metal4 line over the top of the R_f string, and the core
+    # pin is at the left end of that line. Only trunk crossings meet it.
+    set pd_y [expr {[lindex $resistors 3] + 1.3 + $pd_width / 2.0}]
+    set half [expr {$pd_width / 2.0}]
     lassign [core_port resistors/pd] x1 y1 x2 y2
     shape_rect metal4 $x1 $y2 $x2 [expr {$pd_y + $half}]
-    set left $x1
+    lassign [core_riser ota/pd $pd_y $pd_width] rx1 rx2
+    core_trunk $pd_y $pd_width 0.0 $rx2
     lassign [core_port capacitors/pd] x1 y1 x2 y2
-    shape_rect metal4 $x1 [expr {$pd_y - $half}] $x2 $y1
-    set right $x2
-    core_riser ota/pd $pd_y $width
-    core_trunk $pd_y $width -3.0 $right
-    shape_pin pd metal4 -3.0 [expr {$pd_y - $half}] 0.0 [expr {$pd_y + $half}]
+    core_via3 $x1 $y1 $x2 [expr {$y1 + 2.0}]
+    shape_pin pd metal4 0.0 [expr {$pd_y - $half}] 2.0 [expr {$pd_y + $half}]
 
-    # nr: R_b over the array to the bias group
+    # nr: R_b's pin out on Metal4 above the heads of the string, clear of the
+    # resistor bodies, then down the lane on Metal3 beside the vss riser and
+    # along its trunk to the bias group
     lassign $trunk(nr) nr_y width
     set half [expr {$width / 2.0}]
     lassign [core_port resistors/nr] x1 y1 x2 y2
-    shape_rect metal4 $x1 $y2 $x2 [expr {$nr_y - $half}]
+    set exit_y [expr {[lindex $resistors 3] - 2.7}]
+    set lane_x [expr {[lindex $resistors 2] + 2.5}]
+    set lane_right [expr {$lane_x + $nr_width}]
+    shape_rect metal4 $x1 [expr {$exit_y - $nr_width}] $lane_right $exit_y
+    core_via3 $lane_x [expr {$exit_y - $nr_width}] $lane_right $exit_y
+    shape_rect metal3 $lane_x [expr {$nr_y - $half}] $lane_right $exit_y
+    core_via3 $lane_x [expr {$nr_y - $half}] $lane_right [expr {$nr_y + $half}]
     lassign [core_riser bias/nr $nr_y $width] rx1 rx2
-    core_trunk $nr_y $width $x1 $rx2
+    core_trunk $nr_y $width $lane_x $rx2
 
     # ==========================================================================
     # Far end of the feedback network
     # ==========================================================================
 
-    # fb: under the lower row from the end of the R_f string, then up the
-    # right edge to the C_f bottom plates, with the core pin beside it
-    lassign $trunk(fb) fb_y width
-    set half [expr {$width / 2.0}]
+    # fb: under the lower row from the end of the R_f string, up the right edge
+    # to the C_f bottom plates, with the core pin at the right end of the line
+    set fb_y [expr {$fb_width / 2.0}]
+    set half [expr {$fb_width / 2.0}]
     lassign [core_port resistors/fb] x1 y1 x2 y2
-    shape_rect metal4 $x1 [expr {$fb_y - $half}] $x2 $y2
+    core_trunk $fb_y $fb_width $x1 $core_right
+    shape_pin fb metal4 [expr {$core_right - 3.0}] [expr {$fb_y - $half}] $core_right [expr {$fb_y + $half}]
     lassign [core_port capacitors/fb] cx1 cy1 cx2 cy2
-    core_trunk $fb_y $width $x1 $cx2
-    shape_rect metal3 $cx1 [expr {$fb_y - $half}] $cx2 [expr {$cy1 + 2.0}]
-    core_via3 $cx1 [expr {$fb_y - $half}] $cx2 [expr {$fb_y + $half}]
-    core_via3 $cx1 $cy1 $cx2 [expr {$cy1 + 2.0}]
-    lassign $trunk(fb_pin) pin_y width
-    set half [expr {$width / 2.0}]
-    core_via3 $cx1 [expr {$pin_y - $half}] $cx2 [expr {$pin_y + $half}]
-    shape_rect metal4 $cx1 [expr {$pin_y - $half}] $core_right [expr {$pin_y + $half}]
-    shape_pin fb metal4 [expr {$core_right - 3.0}] [expr {$pin_y - $half}] $core_right [expr {$pin_y + $half}]
+    shape_rect metal4 $cx1 $cy1 $fb_x2 [expr {$cy1 + 2.0}]
+    shape_rect metal3 $fb_x1 [expr {$fb_y - $half}] $fb_x2 [expr {$cy1 + 2.0}]
+    core_via3 $fb_x1 [expr {$fb_y - $half}] $fb_x2 [expr {$fb_y + $half}]
+    core_via3 $fb_x1 $cy1 $fb_x2 [expr {$cy1 + 2.0}]
 }
 
 # =============================================================================
@@ -204,7 +271,9 @@ proc draw_hoap_core {} {
 if {[catch {
     draw_hoap_core
     select top cell
-    puts "hoap_core: [box values]"
+    lassign [box values] x1 y1 x2 y2
+    puts [format "hoap_core: %s, %.1f um x %.1f um, %.0f um2" [box values] \
+        [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
     gds write hoap_core.gds
 } message]} {
     puts stderr "hoap_core.tcl: $message"

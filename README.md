@@ -52,11 +52,11 @@ The ports of the channel, spice/hoap_afe.spice, are listed in the table below. A
 
 ## 3 Drawn core
 
-hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 365 µm by 277 µm, in four groups: the bias and the OTA on a lower row beside one rppd array, which holds the eleven R_f units with R_b among them, and a row of five equal cap_cmim units (C_c and the four C_f) above them. The input pair is a common-centroid array of single fingers with dummies, the K = 4 pair has M1 at its centroid, and the mirrors are interleaved with dummies. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS by Magic and netgen, and is extracted with capacitances only. Every channel bench simulates the extracted core, and the xschem leaves inside it carry no estimated wire loads. The failures met while drawing it are recorded in the design notes, section 5.
+hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 295.7 µm by 192.9 µm (57,041 µm², the area figure of `signoff run signoff/core.toml` on the layout that `make layout` builds). One rppd array, which holds the eleven R_f units with R_b among them, stands at the left edge. Beside it the OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. All five capacitors are equal cap_cmim units. The input pair is a common-centroid array of single fingers with dummies, the K = 4 pair has M1 at its centroid, and the mirrors are interleaved with dummies. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS by Magic and netgen, and is extracted with capacitances only. Every channel bench simulates the extracted core, and the xschem leaves inside it carry no estimated wire loads. The failures met while drawing it are recorded in the design notes, section 5.
 
 ## 4 Results
 
-The figures below come from the run of `signoff run signoff/hoap.toml -j 8` that `make test` made on the sources as they stand here. Every bench that holds hoap_core simulates its extracted netlist, while hoap_idac and hoap_comparator are schematics with estimated wire loads, so dac_dnl and comp_offset come from the schematic. The model rows come from the real-number model with parameters from block simulations at the same corner, and the sar rows from the logic's bench, its reset test and the stock flow. The limits are the specification's, and the datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the figures at each corner.
+The figures below come from the run of `signoff run signoff/hoap.toml -j 8` that `make test` made. Every bench that holds hoap_core simulates its extracted netlist, while hoap_idac and hoap_comparator are schematics with estimated wire loads, so dac_dnl and comp_offset come from the schematic. The model rows come from the real-number model with parameters from block simulations at the same corner, and the sar rows from the logic's bench, its reset test and the stock flow. The limits are the specification's, and the datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the figures at each corner. That run was made on the earlier floorplan of the core (365 µm by 277 µm). On the present floorplan, only tia_loop and tia_noise have been rerun, at ff_1v32_70c on the extracted core. They gave 65.06° and 0.4131 pA/√Hz, against 65.04° and 0.4131 pA/√Hz in the table.
 
 <!-- results-table-start -->
 
