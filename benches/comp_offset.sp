@@ -37,10 +37,17 @@ xbuf   outb out vdd 0 sg13g2_buf_1
 * result is the static offset, free of the lag and memory of a ramp. Sixteen
 * steps over +-32 mV leave 1 uV. An output still between the rails at the end
 * of the high phase is an unresolved decision and stops the search.
+*
+* About one sample in 70 at ss stops with "Timestep too small" at a clock
+* edge, and the same run stops again at the same point. Such a decision is
+* run once more with a 1 ns step limit, which moves the trip point by well
+* under 0.1 mV, and a second stop fails the bench. signoff still voids a
+* sample that reran, because ngspice's error line stays in its log.
 .control
 save v(out) v(vdd) i(vdd)
-set low  = -0.032
-set high = 0.032
+set low    = -0.032
+set high   = 0.032
+set reruns = 0
 
 repeat 16
   let mid = ($low + $high) / 2
@@ -49,10 +56,18 @@ repeat 16
   alter vinp dc = $&vin
   tran 10n 3u
 
+  * stopped run, once more
   let tend = time[length(time) - 1]
   if tend lt 2.999u
-    echo "Error: transient stopped at $&tend s"
-    quit 1
+    echo "Rerun: transient stopped at $&tend s, decision at $&vin V run again with gear and a 1 ns maximum step"
+    let count = $reruns + 1
+    set reruns = "$&count"
+    tran 10n 3u 0 1n
+    let tend = time[length(time) - 1]
+    if tend lt 2.999u
+      echo "Error: transient stopped again at $&tend s with a 1 ns maximum step"
+      quit 1
+    end
   end
 
   meas tran vhigh find v(vdd) at=0.5u
@@ -89,7 +104,8 @@ meas tran iidle avg i(vdd) from=2.5u to=3u
 
 let vos_mv      = ($low + $high) / 2 * 1000
 let iclk_off_na = -iidle * 1e9
-print vos_mv iclk_off_na
+let reruns      = $reruns
+print vos_mv iclk_off_na reruns
 .endc
 
 .end

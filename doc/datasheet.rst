@@ -251,6 +251,6 @@ PSRR misses its stretch row at every corner, with 16.7 dB to 21.2 dB against 50 
 
 The four rows of the own layout rule measurement in signoff/core.toml stay open, because the sign-off command refuses the figures of a command bench that reads no netlist, and this one reads the drawn GDS alone. ``make test`` runs the same measurement with ``--check`` in their place.
 
-Some transient runs of the comparator stop with "Timestep too small" at a clock edge, in five mismatch samples run outside CI (design notes, sections 3.2 and 6). Every run in CI finishes.
+Some transient runs of the comparator stop with "Timestep too small" at a clock edge, in five mismatch samples run outside CI (design notes, sections 3.2 and 6). The offset bench runs such a decision once more with a 1 ns maximum step, but signoff still counts the sample as a failed run. Every run in CI finishes without a rerun.
 
 The DAC and the comparator are not drawn, and the channel's benches simulate them as schematics with estimated wire loads. The second LED channel with time-multiplexed cancellation is not built.

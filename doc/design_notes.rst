@@ -57,6 +57,10 @@ The first SR latch was a pair of NOR gates driven straight from on and op. Each 
 
 The first offset bench swept the input slowly up and down through 250 clock cycles and took the mean of the two flipping points. At ss, 5 of the 30 mismatch samples stopped with "Timestep too small" a few nanoseconds into a clock edge, with the clock input or inn named as the node in trouble. The same sample ran to its end without mismatch, and with any small change to the netlist or the options, which only moved the failures to other samples and other edges. Four changes were run over all 30 samples and none cured it: trapezoidal integration (7 failures), reset switches of 1/0.3 (16), a clock inverter of L = 0.5 um in place of the kit cell (2), and a kit buffer ahead of the clock input (13). Tighter tolerances, a 20 ns edge, a 5 fF load on clk, itl4 = 100, gmin = 1e-15 and rshunt = 1e12 did not cure the five failing samples either. The cause inside the transistor model was not found. The bench now finds the trip point by a binary search, one fresh run and one decision for each of 16 steps, which needs 32 clock edges a sample instead of 500 and reaches 1 uV instead of 0.25 mV. All 30 samples finish at every corner, and the sigma is 1.95 mV at ss (2.53 mV at tt, 3.76 mV at ff), where the 25 samples that had finished on the ramp gave 2.08 mV.
 
+The binary search still meets the failure in about one sample in 70 at ss (section 6.2). It stops a single decision, and a plain repeat of that run stops again at the same time point. A decision whose run stops is therefore run once more with gear integration and a maximum step of 1 ns (``tran 10n 3u 0 1n``). The bench echoes a line that names this setting, prints the number of such reruns as the figure reruns beside vos_mv, and quits with an error when the second run stops as well. The setting was chosen on the four samples that stop at ss (78, 87, 128 and 192), rerun by hand from their run folders with the rerun in place. A plain repeat stopped again in all four, while trapezoidal integration, reltol = 1e-3 and the 1 ns step each finished all four, with offsets within 0.03 mV of each other. Over samples 1 to 20, run in full with each setting, the 1 ns step moved the offset by 0.011 mV on average and 0.066 mV at most against gear alone and never stopped. Trapezoidal integration moved it by 0.018 mV on average and 0.060 mV at most, and stopped in 2 of the 20 samples at the rising clock edge.
+
+Note that signoff voids every run whose log holds an ngspice error, and the "Timestep too small" of the first run stays in the log after a rerun that finished. signoff therefore still counts a sample that reran as a failed run and leaves the row not measured, and the offset of such a sample can be read only from its run.log. The 30 samples of the CI row need no rerun and give a sigma of 1.947 mV at ss, on the schematic (``signoff sim signoff/hoap.toml comp_offset --corner ss_1v08_0c --samples 30``).
+
 4 Benches and tools
 ===================
 
@@ -159,19 +163,22 @@ Every row is met at every crossing, with one failure of the bench. At ss transis
 6.2 Mismatch over 300 samples
 -----------------------------
 
-``make mismatch`` ran dac_dnl and comp_offset with 300 fixed-seed mismatch samples at ss_1v08_0c (``signoff sim signoff/hoap.toml dac_dnl comp_offset --samples 300``). Both blocks are schematics with estimated wire loads. The results are given in the table below.
+``make mismatch`` ran dac_dnl and comp_offset with 300 fixed-seed mismatch samples at ss_1v08_0c (``signoff sim signoff/hoap.toml dac_dnl comp_offset --samples 300``). comp_offset was run again alone once its decisions could rerun (section 3.2), with ``signoff sim signoff/hoap.toml comp_offset --corner ss_1v08_0c --samples 300 -j 2``, and the comparator's rows below are from that run. Both blocks are schematics with estimated wire loads. The results are given in the table below.
 
-==============================  ==============================================================
-Figure                          300 samples at ss, 1.08 V, 0 C
-==============================  ==============================================================
-worst \|DNL\| of a sample       0.1227 LSB (sample 189), no sample above 0.5 LSB
-mean of the worst \|DNL\|       0.0344 LSB, sigma 0.0183 LSB over the samples
-DNL at the MSB step (31 to 32)  mean -0.0013 LSB, sigma 0.0336 LSB, from -0.0993 to 0.1227 LSB
-half-step unit                  0.4866 to 0.4977 LSB
-comparator offset               sigma 2.136 mV over 296 samples, from -6.46 mV to 6.98 mV
-==============================  ==============================================================
+================================  ==============================================================
+Figure                            300 samples at ss, 1.08 V, 0 C
+================================  ==============================================================
+worst \|DNL\| of a sample         0.1227 LSB (sample 189), no sample above 0.5 LSB
+mean of the worst \|DNL\|         0.0344 LSB, sigma 0.0183 LSB over the samples
+DNL at the MSB step (31 to 32)    mean -0.0013 LSB, sigma 0.0336 LSB, from -0.0993 to 0.1227 LSB
+half-step unit                    0.4866 to 0.4977 LSB
+comparator offset, no rerun       sigma 2.136 mV over 296 samples, from -6.46 mV to 6.98 mV
+comparator offset, every sample   sigma 2.127 mV over 300 samples, from -6.46 mV to 6.98 mV
+comparator reruns                 4 (samples 78, 87, 128 and 192, one decision each)
+comparator decisions lost         0 (no rerun stopped)
+================================  ==============================================================
 
-The DNL at the MSB step comes from the 64 currents that each sample writes, with the LSB taken between codes 0 and 63. Its sigma of 0.0336 LSB stands for a unit sigma of about 0.42 %, well below the 1.57 % for which the units were sized. Four comparator samples (78, 87, 128 and 192) stopped with "Timestep too small" at the first clock edge, near 1.507 us, with clk or inn named as the node in trouble. This is the failure of section 3.2, and those four samples give no offset. The 30 samples of the dac_dnl and comp_offset rows in CI are the first 30 of these seeds, and all of them finish.
+The DNL at the MSB step comes from the 64 currents that each sample writes, with the LSB taken between codes 0 and 63. Its sigma of 0.0336 LSB stands for a unit sigma of about 0.42 %, well below the 1.57 % for which the units were sized. Four comparator samples (78, 87, 128 and 192) stopped one decision each with "Timestep too small" at the falling clock edge, near 1.507 us, with clk or inn named as the node in trouble. This is the failure of section 3.2. Each reran that decision with the 1 ns step and finished, and their offsets are 1.097, -1.450, -1.490 and -0.569 mV. signoff voids these four runs for the ngspice error in their logs and reports the row as not measured, with 4 of 300 runs failed and no figure. Both sigmas are therefore taken from the run.log files of the run. The 296 samples without a rerun give the same sigma as the run before the rerun was added. The 30 samples of the dac_dnl and comp_offset rows in CI are the first 30 of these seeds, and all of them finish without a rerun.
 
 6.3 Ambient at the MSB threshold
 --------------------------------

@@ -98,7 +98,7 @@ The drawn core has a configuration of its own, signoff/core.toml, in which its l
 
 One row of the specification is not met. The stretch row psrr misses at every corner, because the cancelled ambient current follows the bias current, which moves by about 4.6 %/V with the supply (Design notes, section 2.2). A stretch row gates nothing, and the sign-off run prints it as missed with its figure at each corner.
 
-Runs outside CI are recorded in the design notes, section 6: the shortest bench of each block at five crossings of the corners' ranges, 300 mismatch samples of the DAC and the comparator, the channel with the ambient at the MSB threshold and at the model's code-29 threshold, the full model sweep in 1 nA steps, and the flow run of the logic. Every row held there. Five of those runs stopped with "Timestep too small" at a comparator clock edge and gave no figure: one of the 30 comparator samples at ss with bcs passives, and four of the 300 comparator samples at ss.
+Runs outside CI are recorded in the design notes, section 6: the shortest bench of each block at five crossings of the corners' ranges, 300 mismatch samples of the DAC and the comparator, the channel with the ambient at the MSB threshold and at the model's code-29 threshold, the full model sweep in 1 nA steps, and the flow run of the logic. Every row held there. Five of those runs stopped with "Timestep too small" at a comparator clock edge. One of the 30 comparator samples at ss with bcs passives gave no figure. In four of the 300 comparator samples at ss the stopped decision finished when run again with a 1 ns maximum step, and the offset stands in the run's log, but signoff still counts those runs as failed because the first run's error stays in the log.
 
 ## 5 Use
 
