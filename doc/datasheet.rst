@@ -98,7 +98,7 @@ supply ramp             10 µs               rst_n released 2 µs after its end
 5 Electrical characteristics
 ============================
 
-The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, on the sources as committed here. Every bench that holds hoap_core simulates its extracted netlist, with the DAC, the comparator and the kit buffers as schematics. dac_dnl and comp_offset judge the schematics of the DAC and the comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 8). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The limits are the specification's.
+The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, on the sources as committed here. Every bench that holds hoap_core simulates its extracted netlist, with the DAC, the comparator and the kit buffers as schematics. dac_dnl and comp_offset judge the schematics of the DAC and the comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 8). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The three model rows come from model_cal and model_sweep rerun alone at each corner (``signoff sim signoff/hoap.toml model_cal --corner ... --at iamb=2.35e-6`` and ``model_sweep --corner ...``) after the comparator's trip point in the channel became the model's V_OS (section 8). The limits are the specification's.
 
 =================================  ========  ========  ========  ===============  ==============
 Parameter                          Min       Typ       Max       Limit            Source
@@ -117,8 +117,8 @@ pulse transimpedance, kΩ           450.7     496.8     544.0     375 to 625    
 supply current, µA                           18.98               ≤ 50             extracted core
 DAC DNL, 30 samples, LSB                               0.0818    ≤ 0.5            schematic
 comparator offset sigma, mV                            1.95      ≤ 10             schematic
-model code against transistors     0         0         1         ≤ 1 LSB          model
-model residual, 10 nA sweep, mV    22.4      24.9      31.8      ≤ 100 (own row)  model
+model code against transistors     0         0         0         ≤ 1 LSB          model
+model residual, 10 nA sweep, mV    25.9      31.0      39.8      ≤ 100 (own row)  model
 codes never returned               0         0         0         0 (own row)      model
 =================================  ========  ========  ========  ===============  ==============
 
@@ -178,7 +178,7 @@ The model in model/ is written in SystemVerilog with real numbers, one block a f
 * hoap_tia_model holds pd at the virtual ground V_G while out lies inside its limits, and out settles towards V_G + R_f·(I_amb + I_dark − I_DAC) with τ = R_f·C_f. When out reaches out_high or out_low, out stays there and pd moves towards out + R_f·(I_DAC − I_amb − I_dark) with τ = R_f·(C_f + C_in), held between the photodiode's forward clamp pd_low and the DAC's compliance pd_high. The loop closes again when pd crosses V_G.
 * hoap_comparator_model sets cmp to out > vref + V_OS at the rising edge of clkc.
 
-The stage is solved with a fixed 100 ns step by the exact update of a first-order system. Every parameter is read at run time from a parameter file (``+model_params=FILE``) with one ``name value`` line each, and a missing, repeated, unknown or unreadable entry stops the run. scripts/model_cal.py writes the file from block simulations at the corner, through the same netlists as every other bench: model_tia (V_G, I_dark, R_f from the transimpedance at 10 Hz, C_f from the −3 dB frequency, and the limits from two railed operating points), model_tia_open (C_in from the admittance of pd with the loop open), model_dac (the 64 code currents, the half-step unit and I_B on the core's own bias, into V_G), and comp_offset (V_OS). The table below gives the parameters at the corners.
+The stage is solved with a fixed 100 ns step by the exact update of a first-order system. Every parameter is read at run time from a parameter file (``+model_params=FILE``) with one ``name value`` line each, and a missing, repeated, unknown or unreadable entry stops the run. scripts/model_cal.py writes the file from block simulations at the corner, through the same netlists as every other bench: model_tia (V_G, I_dark, R_f from the transimpedance at 10 Hz, C_f from the −3 dB frequency, and the limits from two railed operating points), model_tia_open (C_in from the admittance of pd with the loop open), model_dac (the 64 code currents, the half-step unit and I_B on the core's own bias, into V_G), and model_comp (V_OS). The table below gives the parameters at the corners, from the model_cal runs at 2.35 µA.
 
 ===============  ==========  ==========  ==========
 Parameter        tt          ss          ff
@@ -195,10 +195,10 @@ out_high         1.170 V     1.050 V     1.292 V
 pd_low           −0.488 V    −0.578 V    −0.289 V
 pd_high          1.147 V     1.034 V     1.262 V
 I_dark           1.000 nA    0.154 nA    19.70 nA
-V_OS             0.000 mV    −0.002 mV   0.305 mV
+V_OS             6.148 mV    3.352 mV    8.351 mV
 ===============  ==========  ==========  ==========
 
-C_f is the value that gives the model the channel's own bandwidth, and it lies within 1.3 % of the drawn 20 pF at tt. V_OS is the comparator's systematic offset, because the corners carry no mismatch.
+C_f is the value that gives the model the channel's own bandwidth, and it lies within 1.3 % of the drawn 20 pF at tt. V_OS is the comparator's trip point in out − vref, taken 10 ns before the clock edge with the comparator wired in hoap_afe as in the channel, on the extracted core. It holds the kickback offset, which arises because out is held by the OTA and 2 pF while vref sits behind the bench's 1 kΩ. The static offset of comp_offset, with 1 kΩ on both inputs, is 0.000, −0.002 and 0.305 mV, and the corners carry no mismatch.
 
 The model_cal bench runs the block simulations, the transistor channel with the logic under d_cosim at 2.35 µA of ambient, and the model at the same ambient, and prints code_error. The final codes are given in the table below.
 
@@ -206,13 +206,13 @@ The model_cal bench runs the block simulations, the transistor channel with the 
 Corner     Transistor channel   Model  code_error
 =========  ===================  =====  ==========
 tt         23                   23     0
-ss         28                   29     1
+ss         28                   28     0
 ff         17                   17     0
 =========  ===================  =====  ==========
 
-At ss, 2.35 µA lies 3.6 nA (0.045 LSB) above the model's threshold of code 29. The transistor channel returns 28 at 2.350 µA and 29 at 2.355 µA, so its threshold lies between 4 nA and 9 nA above the model's, which is 2 mV to 5 mV at out. The trimmed levels at those ambients agree with the model within 0.1 mV, so the difference lies in the comparator's decision inside the channel, which the model takes as its static offset alone (design notes, section 6.4).
+At ss, 2.35 µA lies 2.6 nA (0.032 LSB) below the model's threshold of code 29 at 2.3526 µA. The transistor channel returns 28 at 2.352 µA and 29 at 2.353 µA, and at tt and ff it brackets the model's nearest thresholds (2.3909 µA and 2.3320 µA) within 4 nA. With the static offset as V_OS the model's threshold at ss lay 6 nA below the channel's (design notes, section 6.4).
 
-The model_sweep bench runs the model over 0 to 3.5 µA in 10 nA steps at each corner in CI and prints the worst residual and the codes that the search never returns. ``make sweep`` runs the same in 1 nA steps, 3501 calibrations a corner, shown below. The worst residual is 25.3 mV at tt, 24.4 mV at ss and 31.9 mV at ff, and every code from 0 to the one returned at 3.5 µA (35, 43 and 25) is returned.
+The model_sweep bench runs the model over 0 to 3.5 µA in 10 nA steps at each corner in CI and prints the worst residual and the codes that the search never returns. ``make sweep`` runs the same in 1 nA steps, 3501 calibrations a corner, shown below. The worst residual is 31.2 mV at tt, 27.0 mV at ss and 39.8 mV at ff, and every code from 0 to the one returned at 3.5 µA (35, 43 and 25) is returned.
 
 .. figure:: plots/model_residual.png
 

@@ -95,6 +95,11 @@ OpenSTA infers no clock gating check on the AND gate that makes clkc, because th
 
 The missed stretch row psrr was first listed in signoff/pending as hoap:spec:psrr, and ``signoff run signoff/hoap.toml --only spec`` then failed with "nothing fails under the pending row", because a stretch row gates nothing. The row now stands in the pending list under the project's own key stretch_psrr with its best figure, so that ``make test`` still prints it.
 
+4.8 Supply vector dropped by a save list
+----------------------------------------
+
+The first search of model_comp saved out, vref and cmp alone. The operating point then held no v(vdd), the ``let`` that read the supply failed with a message and left it at 0, and every decision counted as high, so the search walked to the lower edge of its window and stopped there with "trip point below -32 mV". The bench now saves v(vdd) and stops when the supply read from the operating point is below 0.9 V.
+
 5 Drawn core
 ============
 
@@ -181,24 +186,65 @@ At ss the channel's step is about 81.2 nA, so the MSB trial sits on its threshol
 6.4 Model and transistors at the code-29 threshold
 --------------------------------------------------
 
-In the CI run the transistor channel ends at code 28 at ss with 2.35 uA of ambient, and the model at code 29, which the row model_code allows. The model's threshold of code 29 lies at 2.3466 uA, 3.6 nA below the ambient. The channel bench ran on the extracted core at ss_1v08_0c with 2.355, 2.360, 2.365 and 2.370 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=...``) and ended at code 29 in every run, with trimmed levels of 333.08, 335.80, 338.52 and 341.24 mV. The model's code currents give the same levels within 0.01 mV, so the channel's threshold lies 4 nA to 9 nA above the model's, 2 mV to 5 mV at out. The DAC currents agree, so the difference lies in the comparator's decision inside the channel, which the model takes as the static offset of comp_offset alone. Its cause inside the comparator was not traced further.
+In the CI run recorded in section 7.1 the transistor channel ended at code 28 at ss with 2.35 uA of ambient and the model at code 29, which the row model_code allowed. The model's threshold of code 29 lay at 2.3464 uA, and the channel bench had returned code 28 at 2.350 uA and code 29 from 2.355 uA up, so the channel decided 4 nA to 9 nA above the model, 2 mV to 5 mV at out. The model's code currents gave the channel's trimmed levels within 0.01 mV, which left the decision of the last trial.
+
+Two causes were tried at ss_1v08_0c with 2.36 uA of ambient, each in a hand rerun of the run folder of ``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=2.36e-6``, with out, vref and the comparator's internal nodes saved. The core is extracted, and the DAC and the comparator are schematics. The runs are given in the table below, with out - vref taken 20 ns before the last decision at 648 us and the mean of out - inn over the first 3 ns after the clock edge.
+
+====================  ===========================================  ====  ============  ===============  ==========
+Run                   Bench change                                 Code  out - vref    Step of vref     Mean over
+                                                                         before, mV    at the edge, mV  3 ns, mV
+====================  ===========================================  ====  ============  ===============  ==========
+channel_2p36          none                                         29    7.417         5.16             5.21
+channel_2p36_ownref   inn through its own 1 kohm from the 0.35 V   29    7.417         0.20             4.70
+                      source
+channel_2p36_long     clock period 160 us, every trial twice as    29    7.471         5.18             5.26
+                      long
+====================  ===========================================  ====  ============  ===============  ==========
+
+The longer trials move out by 0.054 mV, which is 0.1 nA, so settling is not the cause. At the clock edge the comparator's tail rises from 0.51 V to 1.0 V, and the input pair couples the step into both inputs. out is held by 2 pF and the OTA and moves by about 1 mV, while vref, behind the bench's 1 kohm, rises by 5 mV and recovers over the 3 ns in which the latch resolves. With inn on a resistor of its own the step stays off the OTA's input, but inn itself swings from -4.7 mV to +17.7 mV and the decision sees nearly the same input. The same variant at 2.350 uA (channel_2p35_ownref) still returned code 28 with out 1.98 mV above vref before the last decision. The shared path into the OTA is therefore a small part, and the cause is the kickback into the unequal source impedances of the two inputs. The comp_offset bench feeds both inputs through 1 kohm, so the kick is common there, and it gives the static offset alone (-0.002 mV at ss).
+
+A block bench, model_comp, finds the trip point by a binary search with the comparator wired in hoap_afe as in the channel, on the extracted core. Each step is a fresh transient from the operating point, and the trip point is out - vref 10 ns before the clock edge, which is the quantity that the model's comparator compares. Its results at ss with the same search in 16 steps are given in the table below.
+
+==============================================  ================
+Wiring at ss                                    Trip point, mV
+==============================================  ================
+as in the channel, code 0                       3.349
+as in the channel, code 29                      3.351
+inn through its own 1 kohm                      3.192
+inn through its own 1 kohm with 2 pF to vss     1.483
+==============================================  ================
+
+The channel was left unchanged, because the offset is systematic, the trimmed-error row already contains it, and the architecture's bench feeds vref through 1 kohm. scripts/model_cal.py now takes V_OS from model_comp (12 steps) and prints comp_offset's static offset beside it. model_comp adds about 38 s to each model_cal and model_sweep run. In the model_cal runs at 2.35 uA (``signoff sim signoff/hoap.toml model_cal --corner ... --at iamb=2.35e-6``) V_OS is 6.148 mV at tt, 3.352 mV at ss and 8.351 mV at ff, against static offsets of 0.000, -0.002 and 0.305 mV. The error budget (Hoap receive channel: architecture, section 4) holds 15 mV of comparator offset at 3 sigma and not this systematic part. With 8.4 mV added the budget is 66 mV against the specification's 100 mV. model_comp reaches the comparator through the same netlist as the channel, so a drawn comparator's extracted netlist will enter V_OS as well.
+
+The thresholds of the model, from its sweep in 0.1 nA steps with the parameters of those runs, and the codes of the channel bench on both sides of them are given in the table below. The channel runs are ``signoff sim signoff/hoap.toml channel --corner ... --at iamb=...`` on the extracted core.
+
+=========  ===============  ===========  =========  ==============================
+Corner     Code threshold   Model with   Model      Channel
+                            static V_OS  now
+=========  ===============  ===========  =========  ==============================
+tt         23 to 24         2.3785 uA    2.3909 uA  23 at 2.389 uA, 24 at 2.393 uA
+ss         28 to 29         2.3464 uA    2.3526 uA  28 at 2.352 uA, 29 at 2.353 uA
+ff         16 to 17         2.3141 uA    2.3320 uA  16 at 2.330 uA, 17 at 2.334 uA
+=========  ===============  ===========  =========  ==============================
+
+The model now lies within the channel's bracket at every corner, 1 nA wide at ss. At ss with 2.35 uA the model_cal run returns code 28 from both, code_error 0, and 2.35 uA lies 2.6 nA below the model's threshold of code 29 and at least 2 nA below the channel's. The channel run at 2.35 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=2.35e-6``) gives code 28 with a trimmed error of 24.4 mV. The trimmed levels of the channel and the model at 2.350, 2.352 and 2.353 uA agree within 0.02 mV.
 
 6.5 Full model sweep
 --------------------
 
-``make sweep`` ran the model over 0 to 3.5 uA of ambient in 1 nA steps, 3501 calibrations at each corner, with parameters from the block simulations at that corner (``signoff sim benches/sweep.toml model_sweep_full --out build/sweep -j 3``, 107 s of wall time for the three corners). The results are given in the table below. No run failed.
+The model ran over 0 to 3.5 uA of ambient in 1 nA steps, 3501 calibrations at each corner, with parameters from the block simulations at that corner and V_OS from model_comp (``signoff sim benches/sweep.toml model_sweep_full --out build/sweep -j 2``, the bench of ``make sweep`` on two cores, 214 s of wall time for the three corners). The results are given in the table below. No run failed.
 
 =========  ==============  ==================  ====================
 Corner     Worst residual  Codes returned      Codes never returned
 =========  ==============  ==================  ====================
-tt         25.28 mV        0 to 35             none
-ss         24.39 mV        0 to 43             none
-ff         31.88 mV        0 to 25             none
+tt         31.24 mV        0 to 35             none
+ss         27.02 mV        0 to 43             none
+ff         39.83 mV        0 to 25             none
 =========  ==============  ==================  ====================
 
-The same bench in 10 nA steps (row model_residual, CI run) gives 24.89, 22.39 and 31.77 mV. With the ideal parameters of tests/cases/ideal.params, three ambients within 3 nA of a code edge (1.600, 3.197 and 3.198 uA) give the neighbouring code, because a trial that starts from a railed output settles only to about 1 mV in its 78 us. The model's tests and sar_bench therefore keep their ambients away from the edges.
+The same bench in 10 nA steps (row model_residual, ``signoff sim signoff/hoap.toml model_sweep --corner ...``) gives 31.02, 25.89 and 39.75 mV. With the static offset of comp_offset as V_OS the two sweeps had given 25.28, 24.39 and 31.88 mV and 24.89, 22.39 and 31.77 mV, and the residuals grow by about V_OS, because every trim now lands that much higher. With the ideal parameters of tests/cases/ideal.params, three ambients within 3 nA of a code edge (1.600, 3.197 and 3.198 uA) give the neighbouring code, because a trial that starts from a railed output settles only to about 1 mV in its 78 us. The model's tests and sar_bench therefore keep their ambients away from the edges.
 
-The model_sweep bench also ran at the two crossings of transistors against passives (``signoff sim benches/crossings.toml model_sweep --corner ...``). At ss MOS with bcs passives R_f is 445.27 kohm and the step 99.80 nA, and at ff MOS with wcs passives 550.67 kohm and 113.82 nA, so the output step is 44.4 mV and 62.7 mV against 44.0 mV and 61.9 mV at the corners of the same transistors. The worst residuals are 21.82 and 31.96 mV, with no code missing.
+The model_sweep bench also ran at the two crossings of transistors against passives (``signoff sim benches/crossings.toml model_sweep --corner ...``). At ss MOS with bcs passives R_f is 445.27 kohm and the step 99.80 nA, and at ff MOS with wcs passives 550.67 kohm and 113.82 nA, so the output step is 44.4 mV and 62.7 mV against 44.0 mV and 61.9 mV at the corners of the same transistors. With V_OS from model_comp (3.32 mV and 8.68 mV) the worst residuals are 25.74 and 42.01 mV, with no code missing, where the static offset had given 21.82 and 31.96 mV.
 
 6.6 Flow run of the logic
 -------------------------

@@ -15,7 +15,9 @@ module hoap_comparator_model (
 
     initial v_offset = hoap_model_params::value("v_offset");
 
-    // The latch powers up undecided, so cmp stays unknown until the first edge.
+    // v_offset is the trip point of out - v_ref in the channel, kickback into
+    // vref included. The latch powers up undecided, so cmp stays unknown until
+    // the first edge.
     always @(posedge clkc) cmp <= out > v_ref + v_offset;
 
 endmodule

@@ -147,11 +147,18 @@ def block_parameters(folder):
     dac = printed_values(report, names, "model_dac")
 
     report = run_ngspice("comp_offset", inline_deck(BENCHES / "comp_offset.sp"), folder)
-    offset_mv = printed_values(report, ("vos_mv",), "comp_offset")["vos_mv"]
+    static_mv = printed_values(report, ("vos_mv",), "comp_offset")["vos_mv"]
+
+    # V_OS is the trip point in the channel's own wiring. comp_offset feeds
+    # both inputs through 1 kohm, so the kickback is common mode there, and
+    # its static offset is printed for reference only.
+    report = run_ngspice("model_comp", inline_deck(BENCHES / "model_comp.sp"), folder)
+    v_trip = printed_values(report, ("v_trip",), "model_comp")["v_trip"]
 
     parameters = dict(tia)
     parameters["c_in"] = c_total - tia["c_f"]
-    parameters["v_offset"] = offset_mv / 1000
+    parameters["v_offset"] = v_trip
+    parameters["static_offset"] = static_mv / 1000
     parameters["i_bias"] = dac["i_bias"]
     parameters["i_half"] = dac["i_half_total"] - dac["i_code_0"]
     for code in range(CODES):
@@ -283,6 +290,7 @@ def main(argv):
     print(f"r_f_kohm = {parameters['r_f'] / 1e3:.2f}")
     print(f"c_f_pf = {parameters['c_f'] * 1e12:.3f}")
     print(f"step_na = {(parameters['i_code_63'] - parameters['i_code_0']) / 63 * 1e9:.2f}")
+    print(f"static_offset_mv = {parameters['static_offset'] * 1e3:.3f}")
     print(f"offset_mv = {parameters['v_offset'] * 1e3:.3f}")
     if arguments.mode == "params":
         return 0
