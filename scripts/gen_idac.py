@@ -12,9 +12,11 @@ from pathlib import Path
 
 SOURCE_W, SOURCE_L = "1u", "40u"
 HALF_W, HALF_L = "1u", "80u"
-CASCODE_W, CASCODE_L = "2u", "0.5u"
+CASCODE_W, CASCODE_L = "8u", "2u"
 SWITCH_W, SWITCH_L = "0.5u", "0.13u"
 REFERENCE_UNITS = 10
+CASCODE_BIAS_W, CASCODE_BIAS_L = "1u", "52u"
+MIRROR_W, MIRROR_L = "10u", "4u"
 
 BITS = [5, 4, 3, 2, 1, 0]
 
@@ -34,12 +36,18 @@ NOTES = [
     "and for the half unit's noise (0.11 pA/rtHz at 1 kHz, ff) against 0.14. W = 1u keeps the 4 nm width draw at 0.4 %.",
     "Half unit: W/L = 1u/80u, the unit's overdrive at half its current, so I_B/20.",
     "Reference: 10 unit cells in parallel, diode-connected at ibdac, so one unit carries I_B/10.",
-    "Cascodes: W/L = 2u/0.5u in weak inversion. Their gates share the source gate line, so the cascode needs no bias branch.",
-    "The gap between the two gate-source voltages (0.25 V at ss, 0 C) sets the source's drain-source voltage,",
-    "the same in the reference and in every unit, and leaves the cascode in saturation up to about vdd - 0.35 V at the output.",
+    "Cascodes: W/L = 8u/2u in weak inversion, gates on vcd, a line of their own. On the source gate line (ibdac)",
+    "their drain overlap to the steered nodes moved every unit by 0.15 %/V of supply at 1 kHz.",
+    "L = 2u gives four times the output resistance of 2u/0.5u, so a unit at pd follows the reference within 0.03 %/V.",
+    "vcd: a unit copy into an NMOS mirror (10u/4u) and a 1u/52u diode, so vcd sits about 60 mV below ibdac and",
+    "the source keeps 0.31 V of drain-source voltage at ss, 0 C, the same in the reference and in every unit.",
+    "The reference is diode-connected at its cascode drain, so its cascode stays in saturation down to ff.",
+    "The copy that feeds vcd has its cascode gate on ibdac, so vcd comes up with the reference current at power-up.",
     "Steering switches: W/L = 0.5u/0.13u PMOS per unit, gate at 0 V when on. A low bit steers its units to vss,",
     "so the supply current does not change with code. Two kit inverters per bit give d_n (output switches) and d_p (dump switches).",
     "Wire loads (cparasitic): idac bus 50 fF, gate and cascode lines 40 fF each, drive lines 10 fF + 1.5 fF per unit.",
+    "The gate line runs over a vdd shield, so its load goes to vdd: at 1 kHz every 10 fF from it to vss would move",
+    "the DAC current by 0.007 %/V of supply.",
 ]
 
 # =============================================================================
@@ -75,22 +83,29 @@ class Sheet:
         self.label(x + 20, y, "vdd", flip=True)
         return (x + 20, y + 30, drain), (x + 20, y - 30, source)
 
+    def nmos(self, name, x, y, drain, gate, source, w, l):
+        self.lines.append(f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}}")
+        self.label(x - 20, y, gate)
+        self.label(x + 20, y, "vss", flip=True)
+        self.label(x + 20, y - 30, drain, flip=True)
+        self.label(x + 20, y + 30, source, flip=True)
+
     def inverter(self, name, x, y, net_in, net_out):
         self.lines.append(f"C {{{INVERTER}}} {x} {y} 0 0 {{name={name} VDD=vdd VSS=vss prefix=sg13g2_ }}")
         self.label(x - 40, y, net_in)
         self.label(x + 40, y, net_out, flip=True)
 
-    def wire_load(self, name, x, y, net, farads):
+    def wire_load(self, name, x, y, net, farads, other="vss"):
         self.lines.append(f"C {{{WIRE_LOAD}}} {x} {y} 0 0 {{name={name} model=cparasitic C={farads:g}f spiceprefix=X}}")
         self.label(x, y - 30, net)
-        self.label(x, y + 30, "vss")
+        self.label(x, y + 30, other)
 
     def cell(self, suffix, x, y, w, l, steer_on=None, steer_off=None, out="idac"):
         """Source, cascode and, where steered, the output and dump switches, joined by wires."""
         middle, steer = f"mid_{suffix}", f"steer_{suffix}" if steer_on else "ibdac"
         (dx, dy, _), (_, sy, _) = self.pmos(f"Msource_{suffix}", x, y, middle, "ibdac", "vdd", w, l)
         self.label(x + 20, sy, "vdd", flip=True)
-        (cx, cy, _), (_, csy, _) = self.pmos(f"Mcascode_{suffix}", x, y + 100, steer, "ibdac", middle, CASCODE_W, CASCODE_L)
+        (cx, cy, _), (_, csy, _) = self.pmos(f"Mcascode_{suffix}", x, y + 100, steer, "vcd", middle, CASCODE_W, CASCODE_L)
         self.wire(dx, dy, dx, csy, middle)
         self.label(dx, dy, middle, flip=True)
         if not steer_on:
@@ -126,8 +141,22 @@ def schematic():
 
     # wire loads
     sheet.wire_load("Cidac", 2600, -200, "idac", IDAC_WIRE)
-    sheet.wire_load("Cgate", 2800, -200, "ibdac", GATE_WIRE)
-    sheet.wire_load("Ccascode", 3000, -200, "ibdac", CASCODE_WIRE)
+    sheet.wire_load("Cgate", 2800, -200, "ibdac", GATE_WIRE, "vdd")
+    sheet.wire_load("Ccascode", 3000, -200, "vcd", CASCODE_WIRE)
+
+    # cascode bias: a unit copy mirrored into a long diode
+    sheet.text("cascode bias vcd", 3200, -330)
+    (dx, dy, _), (_, sy, _) = sheet.pmos("Msource_vcd", 3200, -200, "mid_vcd", "ibdac", "vdd", SOURCE_W, SOURCE_L)
+    sheet.label(3220, sy, "vdd", flip=True)
+    sheet.label(dx, dy, "mid_vcd", flip=True)
+    (cx, cy, _), (_, csy, _) = sheet.pmos("Mcascode_vcd", 3200, -100, "mirror_vcd", "ibdac", "mid_vcd", CASCODE_W, CASCODE_L)
+    sheet.label(3220, csy, "mid_vcd", flip=True)
+    sheet.label(cx, cy, "mirror_vcd", flip=True)
+    sheet.nmos("Mdiode_vcd", 3200, 0, "mirror_vcd", "mirror_vcd", "vss", MIRROR_W, MIRROR_L)
+    sheet.nmos("Msink_vcd", 3400, 0, "vcd", "mirror_vcd", "vss", MIRROR_W, MIRROR_L)
+    (bx, by, _), (_, bsy, _) = sheet.pmos("Mbias_vcd", 3400, -200, "vcd", "vcd", "vdd", CASCODE_BIAS_W, CASCODE_BIAS_L)
+    sheet.label(3420, bsy, "vdd", flip=True)
+    sheet.label(bx, by, "vcd", flip=True)
 
     # binary-weighted units, one row per bit
     unit, row = 0, 0

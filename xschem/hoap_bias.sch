@@ -6,126 +6,218 @@ S {}
 E {}
 T {--------------------------------------------------------------
 hoap_bias.sch   constant-gm bias with start-up branch
---------------------------------------------------------------} -40 -560 0 0 0.4 0.4 {}
+--------------------------------------------------------------} -40 -760 0 0 0.4 0.4 {}
 T {Core: I_B = U_T ln4 / R_b in weak inversion, because the NMOS bulk sits at vss.
 The pair runs at IC 0.3, so I_B is about 1.2 times that.
-R_b has the width and orientation of the R_f units in hoap_feedback.} -40 -460 0 0 0.3 0.3 {}
+R_b has the width and orientation of the R_f units in hoap_feedback.
+Every device that meets the supply change is a cascode: M3C and M4C give M3 and M4
+one drain voltage, and the NMOS cascodes M2C and M5C are regulated by MB2 and MB5,
+because an sg13_lv_nmos in weak inversion loses 30 to 70 % of its current per volt
+of drain voltage at any length.} -40 -680 0 0 0.3 0.3 {}
 
-T {PMOS mirror} 0 -360 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 1 {name=M4 l=8u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 -330 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 120 -300 0 0 {name=l2 lab=pbias}
-C {lab_pin.sym} 80 -270 0 0 {name=l3 lab=vnc}
-C {lab_pin.sym} 80 -300 0 0 {name=l4 lab=vdd}
-T {14/8: IC 2, L = 8 um for low flicker noise and output conductance} -120 -250 0 0 0.2 0.2 {}
+T {PMOS mirror} 0 -460 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M4 l=8u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -430 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 80 -400 0 0 {name=l2 lab=pbias}
+C {lab_pin.sym} 120 -370 0 0 {name=l3 lab=y4}
+C {lab_pin.sym} 120 -400 0 0 {name=l4 lab=vdd}
+T {14/8: IC 2, L = 8 um for low flicker noise} 140 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M4C l=2u w=28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 0 {name=l5 lab=y4}
+C {lab_pin.sym} 80 -300 0 0 {name=l6 lab=pcas}
+C {lab_pin.sym} 120 -270 0 0 {name=l7 lab=vn}
+C {lab_pin.sym} 120 -300 0 0 {name=l8 lab=vdd}
+T {28/2: weak inversion, V_SG about 10 mV below M4's, takes the supply change} 140 -320 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M3 l=8u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -330 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=pbias}
-C {lab_pin.sym} 420 -270 0 0 {name=l7 lab=pbias}
-C {lab_pin.sym} 420 -300 0 0 {name=l8 lab=vdd}
-T {14/8: diode, sets pbias} 440 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M3 l=8u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -430 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 480 -400 0 0 {name=l10 lab=pbias}
+C {lab_pin.sym} 520 -370 0 0 {name=l11 lab=y3}
+C {lab_pin.sym} 520 -400 0 0 {name=l12 lab=vdd}
+T {14/8: sets pbias, copied by the OTA} 540 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M3C l=2u w=28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 0 {name=l13 lab=y3}
+C {lab_pin.sym} 480 -300 0 0 {name=l14 lab=pcas}
+C {lab_pin.sym} 520 -270 0 0 {name=l15 lab=pbias}
+C {lab_pin.sym} 520 -300 0 0 {name=l16 lab=vdd}
+T {28/2: diode taken at its drain, so M3 sits at the V_SD of M4} 540 -320 0 0 0.2 0.2 {}
 
-T {NMOS pair, K = 4, cascoded} 0 -200 0 0 0.3 0.3 {layer=4}
-T {The cascodes hold both pair drains near 0.16 V. Uncascoded, the drain-voltage
-dependence of sg13_lv_nmos in weak inversion (47 % from 0.16 V to 0.75 V at L = 2 um)
-raised I_B by half.} 0 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -160 0 1 {name=M1C l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 -190 0 0 {name=l9 lab=vnc}
-C {lab_pin.sym} 120 -160 0 0 {name=l10 lab=vnc}
-C {lab_pin.sym} 80 -130 0 0 {name=l11 lab=vn}
-C {lab_pin.sym} 80 -160 0 0 {name=l12 lab=vss}
-T {20/2: diode, sets the cascode gate vnc} -120 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -80 0 1 {name=M1 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 -110 0 0 {name=l61 lab=vn}
-C {lab_pin.sym} 120 -80 0 0 {name=l62 lab=vn}
-C {lab_pin.sym} 80 -50 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 80 -80 0 0 {name=l64 lab=vss}
-T {40/4: IC 0.3, 160 um2 for the half-step unit noise} -120 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -360 0 0 {name=CPB model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -390 0 0 {name=l17 lab=pbias}
+C {lab_pin.sym} 700 -330 0 0 {name=l18 lab=vdd}
+T {0.5 pF to vdd: pbias follows the supply at high frequency} 720 -380 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M2C l=2u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -230 0 0 {name=l65 lab=pbias}
-C {lab_pin.sym} 280 -200 0 0 {name=l66 lab=vnc}
-C {lab_pin.sym} 320 -170 0 0 {name=l67 lab=x2}
-C {lab_pin.sym} 320 -200 0 0 {name=l68 lab=vss}
-T {80/2: four times M1C, so x2 sits about 47 mV above vn} 340 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -120 0 0 {name=M2A l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -150 0 0 {name=l13 lab=x2}
-C {lab_pin.sym} 280 -120 0 0 {name=l14 lab=vn}
-C {lab_pin.sym} 320 -90 0 0 {name=l15 lab=nr}
-C {lab_pin.sym} 320 -120 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -120 0 0 {name=M2B l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -150 0 0 {name=l17 lab=x2}
-C {lab_pin.sym} 400 -120 0 0 {name=l18 lab=vn}
-C {lab_pin.sym} 440 -90 0 0 {name=l19 lab=nr}
-C {lab_pin.sym} 440 -120 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 -120 0 0 {name=M2C2 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 560 -150 0 0 {name=l21 lab=x2}
-C {lab_pin.sym} 520 -120 0 0 {name=l22 lab=vn}
-C {lab_pin.sym} 560 -90 0 0 {name=l23 lab=nr}
-C {lab_pin.sym} 560 -120 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -120 0 0 {name=M2D l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 -150 0 0 {name=l25 lab=x2}
-C {lab_pin.sym} 640 -120 0 0 {name=l26 lab=vn}
-C {lab_pin.sym} 680 -90 0 0 {name=l27 lab=nr}
-C {lab_pin.sym} 680 -120 0 0 {name=l28 lab=vss}
-T {4 x 40/4: K = 4, separate devices for a common-centroid layout} 300 -70 0 0 0.2 0.2 {}
+T {Cascode gate} 900 -460 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MQ l=8u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -430 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 980 -400 0 0 {name=l20 lab=q}
+C {lab_pin.sym} 1020 -370 0 0 {name=l21 lab=q}
+C {lab_pin.sym} 1020 -400 0 0 {name=l22 lab=vdd}
+T {14/8: replica of M3 at the same current, q tracks pbias} 1040 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=RXA w=1u l=193u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -330 0 0 {name=l23 lab=q}
+C {lab_pin.sym} 1000 -270 0 0 {name=l24 lab=rx1}
+C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=RXB w=1u l=193u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -330 0 0 {name=l25 lab=rx1}
+C {lab_pin.sym} 1100 -270 0 0 {name=l26 lab=rx2}
+C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=RXC w=1u l=193u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -330 0 0 {name=l27 lab=rx2}
+C {lab_pin.sym} 1200 -270 0 0 {name=l28 lab=rx3}
+C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=RXD w=1u l=193u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -330 0 0 {name=l29 lab=rx3}
+C {lab_pin.sym} 1300 -270 0 0 {name=l30 lab=pcas}
+T {4 x 1/193: 4.4 R_b, so I_B R_x is 4.3 times the pair's 40 mV and M3 keeps
+0.18 V of V_SD at ss, 0 C. R_x tracks R_b, so pcas drifts only 0.13 V from ss to ff.} 1000 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -140 0 0 {name=MPNC l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -170 0 0 {name=l31 lab=pcas}
+C {lab_pin.sym} 980 -140 0 0 {name=l32 lab=g5}
+C {lab_pin.sym} 1020 -110 0 0 {name=l33 lab=xpn}
+C {lab_pin.sym} 1020 -140 0 0 {name=l34 lab=vss}
+T {4/2: on the booster line of M5C, holds xpn near x5; small, to keep that line fast} 1040 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=MPN l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -90 0 0 {name=l35 lab=xpn}
+C {lab_pin.sym} 980 -60 0 0 {name=l36 lab=vn}
+C {lab_pin.sym} 1020 -30 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 1020 -60 0 0 {name=l38 lab=vss}
+T {40/4: copy of M1, sinks I_B through R_x} 1040 -40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 500 40 0 0 {name=RB w=1u l=162u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 10 0 0 {name=l29 lab=nr}
-C {lab_pin.sym} 500 70 0 0 {name=l30 lab=vss}
-T {1/162: 42 kohm, the width of the R_f units, I_B 1.0 uA at 27 C} 520 30 0 0 0.2 0.2 {}
+T {NMOS pair, K = 4} 0 -200 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -80 0 0 {name=M1 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -110 0 0 {name=l39 lab=vn}
+C {lab_pin.sym} 80 -80 0 0 {name=l40 lab=vn}
+C {lab_pin.sym} 120 -50 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 120 -80 0 0 {name=l42 lab=vss}
+T {40/4: IC 0.3, 160 um2 for the half-step unit noise} -120 -40 0 0 0.2 0.2 {}
 
-T {DAC reference sink} 800 -260 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=M5C l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -230 0 0 {name=l69 lab=ibdac}
-C {lab_pin.sym} 880 -200 0 0 {name=l70 lab=vnc}
-C {lab_pin.sym} 920 -170 0 0 {name=l71 lab=x5}
-C {lab_pin.sym} 920 -200 0 0 {name=l72 lab=vss}
-T {20/2: copy of M1C} 940 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -120 0 0 {name=M5 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -150 0 0 {name=l31 lab=x5}
-C {lab_pin.sym} 880 -120 0 0 {name=l32 lab=vn}
-C {lab_pin.sym} 920 -90 0 0 {name=l33 lab=vss}
-C {lab_pin.sym} 920 -120 0 0 {name=l34 lab=vss}
-T {40/4: copy of M1, sinks I_B} 940 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M2C l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 0 {name=l43 lab=pbias}
+C {lab_pin.sym} 280 -200 0 0 {name=l44 lab=g2}
+C {lab_pin.sym} 320 -170 0 0 {name=l45 lab=x2}
+C {lab_pin.sym} 320 -200 0 0 {name=l46 lab=vss}
+T {20/2: regulated cascode, takes the supply change on the right; narrow, so that
+little drain capacitance to vss loads pbias at 1 kHz} 340 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=M2A l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -110 0 0 {name=l47 lab=x2}
+C {lab_pin.sym} 280 -80 0 0 {name=l48 lab=vn}
+C {lab_pin.sym} 320 -50 0 0 {name=l49 lab=nr}
+C {lab_pin.sym} 320 -80 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -80 0 0 {name=M2B l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -110 0 0 {name=l51 lab=x2}
+C {lab_pin.sym} 400 -80 0 0 {name=l52 lab=vn}
+C {lab_pin.sym} 440 -50 0 0 {name=l53 lab=nr}
+C {lab_pin.sym} 440 -80 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -80 0 0 {name=M2C2 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -110 0 0 {name=l55 lab=x2}
+C {lab_pin.sym} 520 -80 0 0 {name=l56 lab=vn}
+C {lab_pin.sym} 560 -50 0 0 {name=l57 lab=nr}
+C {lab_pin.sym} 560 -80 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -80 0 0 {name=M2D l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -110 0 0 {name=l59 lab=x2}
+C {lab_pin.sym} 640 -80 0 0 {name=l60 lab=vn}
+C {lab_pin.sym} 680 -50 0 0 {name=l61 lab=nr}
+C {lab_pin.sym} 680 -80 0 0 {name=l62 lab=vss}
+T {4 x 40/4: K = 4, separate devices for a common-centroid layout; NMOS copies
+keep W = 40 um, because narrower sg13_lv_nmos carry far less than W/L predicts} 300 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 60 0 0 {name=RB w=1u l=175u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 30 0 0 {name=l63 lab=nr}
+C {lab_pin.sym} 500 90 0 0 {name=l64 lab=vss}
+T {1/175: 45.5 kohm, the width of the R_f units, I_B 1.0 uA at 27 C} 520 50 0 0 0.2 0.2 {}
 
-T {Start-up} 1100 -360 0 0 0.3 0.3 {layer=4}
-T {MS2 and MS3 return to vss_startup, a pin of its own that hoap_afe joins to vss,
-so that a bench can read the start-up branch current of the drawn core.} 1100 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -420 0 0 {name=MS1A l=60u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -450 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 1180 -420 0 0 {name=l36 lab=vss}
-C {lab_pin.sym} 1220 -390 0 0 {name=l37 lab=pu1}
-C {lab_pin.sym} 1220 -420 0 0 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -330 0 0 {name=MS1B l=60u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -360 0 0 {name=l53 lab=pu1}
-C {lab_pin.sym} 1180 -330 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 1220 -300 0 0 {name=l55 lab=pu2}
-C {lab_pin.sym} 1220 -330 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=MS1C l=60u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -270 0 0 {name=l57 lab=pu2}
-C {lab_pin.sym} 1180 -240 0 0 {name=l58 lab=vss}
-C {lab_pin.sym} 1220 -210 0 0 {name=l59 lab=kick}
-C {lab_pin.sym} 1220 -240 0 0 {name=l60 lab=vdd}
-T {3 x 0.15/60 in series: always-on pull-up, tens of nA} 1240 -200 0 0 0.2 0.2 {}
+T {Booster of M2C} 0 140 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=MB2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 230 0 0 {name=l65 lab=g2}
+C {lab_pin.sym} 80 260 0 0 {name=l66 lab=x2}
+C {lab_pin.sym} 120 290 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 120 260 0 0 {name=l68 lab=vss}
+T {0.5/8: strong inversion, holds x2 near 0.4 V at ss and 0.34 V at ff} 140 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=ML2 l=8u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 150 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 280 180 0 0 {name=l70 lab=pbias}
+C {lab_pin.sym} 320 210 0 0 {name=l71 lab=yl2}
+C {lab_pin.sym} 320 180 0 0 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=ML2C l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 230 0 0 {name=l73 lab=yl2}
+C {lab_pin.sym} 280 260 0 0 {name=l74 lab=pcas}
+C {lab_pin.sym} 320 290 0 0 {name=l75 lab=g2}
+C {lab_pin.sym} 320 260 0 0 {name=l76 lab=vdd}
+T {quarter of M3 and M3C: I_B/4, cascoded so that x2 does not follow vdd} 340 300 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MS2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -150 0 0 {name=l39 lab=kick}
-C {lab_pin.sym} 1180 -120 0 0 {name=l40 lab=vn}
-C {lab_pin.sym} 1220 -90 0 0 {name=l41 lab=vss_startup}
-C {lab_pin.sym} 1220 -120 0 0 {name=l42 lab=vss}
-T {10/2: half the W/L of M1, sinks up to I_B/2, holds kick at vss} 1240 -70 0 0 0.2 0.2 {}
+T {DAC reference sink} 800 140 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 180 0 0 {name=M5C l=8u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 150 0 0 {name=l77 lab=ibdac}
+C {lab_pin.sym} 880 180 0 0 {name=l78 lab=g5}
+C {lab_pin.sym} 920 210 0 0 {name=l79 lab=x5}
+C {lab_pin.sym} 920 180 0 0 {name=l80 lab=vss}
+T {10/8: regulated cascode, 0.17 V of V_DS left at ss; narrow, because its drain
+capacitance to vss moves the DAC gate line at 1 kHz} 940 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 0 {name=M5 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 250 0 0 {name=l81 lab=x5}
+C {lab_pin.sym} 880 280 0 0 {name=l82 lab=vn}
+C {lab_pin.sym} 920 310 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 920 280 0 0 {name=l84 lab=vss}
+T {40/4: copy of M1, sinks I_B from the DAC reference} 940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 280 0 0 {name=MB5 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 250 0 0 {name=l85 lab=g5}
+C {lab_pin.sym} 1080 280 0 0 {name=l86 lab=x5}
+C {lab_pin.sym} 1120 310 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1120 280 0 0 {name=l88 lab=vss}
+T {2/8: holds x5 at 0.24 V at ss, below the 0.26 V that M5C can leave} 1140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 180 0 0 {name=ML5 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 150 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 1280 180 0 0 {name=l90 lab=pbias}
+C {lab_pin.sym} 1320 210 0 0 {name=l91 lab=yl5}
+C {lab_pin.sym} 1320 180 0 0 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=ML5C l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 230 0 0 {name=l93 lab=yl5}
+C {lab_pin.sym} 1280 260 0 0 {name=l94 lab=pcas}
+C {lab_pin.sym} 1320 290 0 0 {name=l95 lab=g5}
+C {lab_pin.sym} 1320 260 0 0 {name=l96 lab=vdd}
+T {1/14 of M3 and M3C: 80 nA, the booster loop still gains about 50 at 1 kHz} 1340 300 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -120 0 0 {name=MS3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -150 0 0 {name=l43 lab=pbias}
-C {lab_pin.sym} 1380 -120 0 0 {name=l44 lab=kick}
-C {lab_pin.sym} 1420 -90 0 0 {name=l45 lab=vss_startup}
-C {lab_pin.sym} 1420 -120 0 0 {name=l46 lab=vss}
-T {0.5/1: pulls pbias down while kick is high} 1440 -70 0 0 0.2 0.2 {}
+T {Start-up} 1600 -460 0 0 0.3 0.3 {layer=4}
+T {MS2, MS3 and MS4 return to vss_startup, a pin of its own that hoap_afe joins to vss,
+so that a bench can read the start-up branch current of the drawn core.} 1600 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -520 0 0 {name=MS1A l=60u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -550 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 1680 -520 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 1720 -490 0 0 {name=l99 lab=pu1}
+C {lab_pin.sym} 1720 -520 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -430 0 0 {name=MS1B l=60u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -460 0 0 {name=l101 lab=pu1}
+C {lab_pin.sym} 1680 -430 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 1720 -400 0 0 {name=l103 lab=pu2}
+C {lab_pin.sym} 1720 -430 0 0 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -340 0 0 {name=MS1C l=60u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -370 0 0 {name=l105 lab=pu2}
+C {lab_pin.sym} 1680 -340 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 1720 -310 0 0 {name=l107 lab=kick}
+C {lab_pin.sym} 1720 -340 0 0 {name=l108 lab=vdd}
+T {3 x 0.15/60 in series: always-on pull-up, tens of nA} 1740 -300 0 0 0.2 0.2 {}
 
-C {iopin.sym} -200 -540 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 -510 0 0 {name=p2 lab=vss}
-C {opin.sym} -200 -480 0 0 {name=p3 lab=pbias}
-C {iopin.sym} -200 -450 0 0 {name=p4 lab=ibdac}
-C {iopin.sym} -200 -420 0 0 {name=p5 lab=vss_startup}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -220 0 0 {name=MS2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -250 0 0 {name=l109 lab=kick}
+C {lab_pin.sym} 1680 -220 0 0 {name=l110 lab=vn}
+C {lab_pin.sym} 1720 -190 0 0 {name=l111 lab=vss_startup}
+C {lab_pin.sym} 1720 -220 0 0 {name=l112 lab=vss}
+T {10/2: holds kick at vss once vn is up} 1740 -170 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -220 0 0 {name=MS3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -250 0 0 {name=l113 lab=pbias}
+C {lab_pin.sym} 1880 -220 0 0 {name=l114 lab=kick}
+C {lab_pin.sym} 1920 -190 0 0 {name=l115 lab=vss_startup}
+C {lab_pin.sym} 1920 -220 0 0 {name=l116 lab=vss}
+T {0.5/1: pulls pbias down while kick is high} 1940 -170 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -220 0 0 {name=MS4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -250 0 0 {name=l117 lab=pcas}
+C {lab_pin.sym} 2080 -220 0 0 {name=l118 lab=kick}
+C {lab_pin.sym} 2120 -190 0 0 {name=l119 lab=vss_startup}
+C {lab_pin.sym} 2120 -220 0 0 {name=l120 lab=vss}
+T {0.5/1: pulls pcas down while kick is high, because with no current the cascodes
+would keep M3 and M4 off whatever pbias does} 2140 -170 0 0 0.2 0.2 {}
+
+C {iopin.sym} -200 -740 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -200 -710 0 0 {name=p2 lab=vss}
+C {opin.sym} -200 -680 0 0 {name=p3 lab=pbias}
+C {iopin.sym} -200 -650 0 0 {name=p4 lab=ibdac}
+C {iopin.sym} -200 -620 0 0 {name=p5 lab=vss_startup}
