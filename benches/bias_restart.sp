@@ -9,10 +9,15 @@ Hoap bias_restart: bias start from the zero-current state at a steady supply
 Vdd    vdd    0    {vdd}
 .include bias_circuit.spice
 
-* The NMOS gates are held at vss for the operating point, the zero-current
-* state, so only the start-up branch can move the core once the transient
-* begins.
-.ic v(xcore.xbias.vnc)=0 v(xcore.xbias.vn)=0
+* The operating point is the zero-current state: the NMOS gates and the
+* booster lines at vss, the PMOS gate lines and the DAC's lines at vdd. It is
+* the only such state, since a booster or the DAC reference cannot stay off
+* while the core runs. Only the start-up branch can move the core once the
+* transient begins.
+.ic v(xcore.xbias.vn)=0 v(xcore.xbias.g2)=0 v(xcore.xbias.g5)=0
++ v(xcore.xbias.x2)=0 v(xcore.xbias.x5)=0
++ v(xcore.pbias)={vdd} v(xcore.xbias.pcas)={vdd} v(xcore.xbias.q)={vdd}
++ v(ibdac_dac)={vdd} v(xdac.vcd)={vdd}
 
 .option method=gear reltol=1e-4
 
