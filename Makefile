@@ -23,7 +23,7 @@ XSCHEM     := mkdir -p $(HOME)/.xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC
 # Build
 # =============================================================================
 
-.PHONY: all netlists layout rtl channel flow crossings mismatch sweep plots readme-table test clean
+.PHONY: all netlists layout rtl channel flow headroom crossings mismatch sweep plots readme-table test clean
 
 all: netlists layout rtl
 
@@ -76,6 +76,10 @@ CROSSED    := "ss_1v08_0c temp=70 ss_1v08_70c" \
               "ff_1v32_70c temp=0 ff_1v32_0c" \
               "ss_1v08_0c_passives_bcs - ss_1v08_0c_passives_bcs" \
               "ff_1v32_70c_passives_wcs - ff_1v32_70c_passives_wcs"
+
+# margin of every bias and DAC device above V_DSAT at ss, on the schematics
+headroom: netlists
+	signoff sim benches/headroom.toml bias_headroom --corner ss_1v08_0c
 
 crossings: all
 	@mkdir -p build/crossings
