@@ -75,3 +75,43 @@ The plan was worked through by hand, case by case, before any circuit was drawn.
      - risks bias_settle
      - Both the reference current and the supply current of hoap_core, which the pbias mirrors dominate, are judged against their means over the last 10 us of a 100 us run; the half-of-formula check stays for a dead bias.
      - bias_startup and bias_restart at three corners.
+
+2 Review of the supply rejection, the drawn DAC and comparator, and the second LED phase
+==========================================================================================
+
+The later stages were reviewed in the same way before any work on them, against the built design's netlists, benches and notes. The table below gives the five findings with the run or test that covers each, or the part not built yet that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With two phases interleaved, twelve trials of 80 us after the settle period end at 1130 us, beyond the specification's 1 ms.
+     - blocks a row
+     - clk runs at a 75 us period and, in two-phase mode, the first trial starts at the first falling edge after reset, so done rises by 987 us at the worst clock phase.
+     - Not built yet: the two-phase channel bench at every corner and the MSB threshold case at ss at the 75 us period come with the second LED phase.
+   * - D2
+     - Once hoap_idac is extracted, the planted 31-unit MSB group patched into the schematic alone no longer reaches dac_dnl or the model's DAC simulation, and sar_polarity's patch context changes with the two-phase logic.
+     - blocks a row
+     - A slip in a drawn block goes into its schematic and its layout script alike, built by a target that remakes both; the two-phase logic renames its state register and the polarity patch is remade.
+     - The start-up faults already patch xschem/hoap_bias.sch and layout/hoap_core_bias.tcl together and build with ``make -B netlists layout`` (signoff/hoap.toml). The DAC faults follow when the DAC is drawn, and sar_polarity with the two-phase logic; neither is built yet.
+   * - D3
+     - On an extracted comparator at least one of 30 fixed samples stops with "Timestep too small" with about 35 % probability, and a check that cannot run fails.
+     - risks comp_offset
+     - comp_offset runs a stopped decision once more with a second integration setting (a 1 ns maximum step), which it names and counts, and a decision that stops twice fails.
+     - comp_offset in CI, and the 300-sample record at ss (design notes, sections 3.2 and 6.2: four reruns, no decision stopped twice). signoff still voids a run whose log holds the first stop, so the record's figure comes from the run logs. The extracted comparator is not drawn yet.
+   * - D4
+     - Drawing the DAC before the supply work would draw its unit stack twice, since the unit source sits at 0.24 V of V_DS at ss and the copy into the DAC adds 0.06 to 0.13 %/V.
+     - risks idac_dnl and the stretch row
+     - The supply work comes first and takes in the DAC's unit stack; the DAC is drawn afterwards.
+     - tia_psrr prints S_IB, S_DAC and the copy from a 20 mV dc step and the amplifier alone, at three corners; ``make headroom`` prints every bias and DAC device's margin above V_DSAT at ss (design notes, section 2.3).
+   * - D5
+     - A change of dual after power-up leaves phase B at code 0, and a railed B slot leaves the next A slot unusable.
+     - risks the two-phase rows
+     - dual is taken while rst_n is low; a change needs a reset, which also recalibrates.
+     - Not built yet: the logic's bench and the reset test with dual changed after done come with the second LED phase.
