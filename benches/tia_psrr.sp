@@ -31,7 +31,7 @@ xbufclk  clk_cmp clkc      vdd 0 sg13g2_buf_1
 xbufcmp  cmp     cmp_latch vdd 0 sg13g2_buf_1
 
 xwire_out   out       0 cparasitic C=80f
-xwire_ibdac ibdac     0 cparasitic C=50f
+xwire_ibdac ibdac     vdd cparasitic C=50f
 xwire_pd    pd        0 cparasitic C=50f
 xwire_d5    d5        0 cparasitic C=15f
 xwire_d4    d4        0 cparasitic C=15f

@@ -12,7 +12,7 @@ from pathlib import Path
 
 SOURCE_W, SOURCE_L = "1u", "40u"
 HALF_W, HALF_L = "1u", "80u"
-CASCODE_W, CASCODE_L = "8u", "2u"
+CASCODE_W, CASCODE_L, CASCODE_FINGERS = "8u", "2u", 2
 SWITCH_W, SWITCH_L = "0.5u", "0.13u"
 REFERENCE_UNITS = 10
 CASCODE_BIAS_W, CASCODE_BIAS_L = "1u", "52u"
@@ -36,7 +36,8 @@ NOTES = [
     "and for the half unit's noise (0.11 pA/rtHz at 1 kHz, ff) against 0.14. W = 1u keeps the 4 nm width draw at 0.4 %.",
     "Half unit: W/L = 1u/80u, the unit's overdrive at half its current, so I_B/20.",
     "Reference: 10 unit cells in parallel, diode-connected at ibdac, so one unit carries I_B/10.",
-    "Cascodes: W/L = 8u/2u in weak inversion, gates on vcd, a line of their own. On the source gate line (ibdac)",
+    "Cascodes: W/L = 8u/2u in weak inversion, two fingers on one drain, gates on vcd, a line of their own.",
+    "The drain junction to the well feeds pd through the output switch at 1 kHz, so the drain is kept small. On the source gate line (ibdac)",
     "their drain overlap to the steered nodes moved every unit by 0.15 %/V of supply at 1 kHz.",
     "L = 2u gives four times the output resistance of 2u/0.5u, so a unit at pd follows the reference within 0.03 %/V.",
     "vcd: a unit copy into an NMOS mirror (10u/4u) and a 1u/52u diode, so vcd sits about 60 mV below ibdac and",
@@ -77,8 +78,8 @@ class Sheet:
     def wire(self, x1, y1, x2, y2, net):
         self.lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
 
-    def pmos(self, name, x, y, drain, gate, source, w, l):
-        self.lines.append(f"C {{{PMOS}}} {x} {y} 0 0 {{name={name} l={l} w={w} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}}")
+    def pmos(self, name, x, y, drain, gate, source, w, l, fingers=1):
+        self.lines.append(f"C {{{PMOS}}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={fingers} m=1 model=sg13_lv_pmos spiceprefix=X}}")
         self.label(x - 20, y, gate)
         self.label(x + 20, y, "vdd", flip=True)
         return (x + 20, y + 30, drain), (x + 20, y - 30, source)
@@ -105,7 +106,7 @@ class Sheet:
         middle, steer = f"mid_{suffix}", f"steer_{suffix}" if steer_on else "ibdac"
         (dx, dy, _), (_, sy, _) = self.pmos(f"Msource_{suffix}", x, y, middle, "ibdac", "vdd", w, l)
         self.label(x + 20, sy, "vdd", flip=True)
-        (cx, cy, _), (_, csy, _) = self.pmos(f"Mcascode_{suffix}", x, y + 100, steer, "vcd", middle, CASCODE_W, CASCODE_L)
+        (cx, cy, _), (_, csy, _) = self.pmos(f"Mcascode_{suffix}", x, y + 100, steer, "vcd", middle, CASCODE_W, CASCODE_L, CASCODE_FINGERS)
         self.wire(dx, dy, dx, csy, middle)
         self.label(dx, dy, middle, flip=True)
         if not steer_on:
@@ -149,7 +150,7 @@ def schematic():
     (dx, dy, _), (_, sy, _) = sheet.pmos("Msource_vcd", 3200, -200, "mid_vcd", "ibdac", "vdd", SOURCE_W, SOURCE_L)
     sheet.label(3220, sy, "vdd", flip=True)
     sheet.label(dx, dy, "mid_vcd", flip=True)
-    (cx, cy, _), (_, csy, _) = sheet.pmos("Mcascode_vcd", 3200, -100, "mirror_vcd", "ibdac", "mid_vcd", CASCODE_W, CASCODE_L)
+    (cx, cy, _), (_, csy, _) = sheet.pmos("Mcascode_vcd", 3200, -100, "mirror_vcd", "ibdac", "mid_vcd", CASCODE_W, CASCODE_L, CASCODE_FINGERS)
     sheet.label(3220, csy, "mid_vcd", flip=True)
     sheet.label(cx, cy, "mirror_vcd", flip=True)
     sheet.nmos("Mdiode_vcd", 3200, 0, "mirror_vcd", "mirror_vcd", "vss", MIRROR_W, MIRROR_L)

@@ -38,8 +38,12 @@ xbufcmp  cmp     cmp_latch vdd vss sg13g2_buf_1
 * Estimated wire loads
 * =============================================================================
 
+* The DAC's gate line ibdac follows vdd and runs between the blocks over a vdd
+* shield, so its load goes to vdd: at 1 kHz every 10 fF from it to vss would
+* move the DAC current by 0.007 %/V of supply.
+
 xwire_out   out       vss cparasitic C=80f
-xwire_ibdac ibdac     vss cparasitic C=50f
+xwire_ibdac ibdac     vdd cparasitic C=50f
 xwire_pd    pd        vss cparasitic C=50f
 xwire_d5    d5        vss cparasitic C=15f
 xwire_d4    d4        vss cparasitic C=15f

@@ -18,27 +18,28 @@ of drain voltage at any length.} -40 -680 0 0 0.3 0.3 {}
 T {PMOS mirror} 0 -460 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M4 l=8u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 80 -400 0 0 {name=l2 lab=pbias}
+C {lab_pin.sym} 80 -400 0 0 {name=l2 lab=pm}
 C {lab_pin.sym} 120 -370 0 0 {name=l3 lab=y4}
 C {lab_pin.sym} 120 -400 0 0 {name=l4 lab=vdd}
 T {14/8: IC 2, L = 8 um for low flicker noise} 140 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M4C l=2u w=28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M4C l=2u w=28u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l5 lab=y4}
 C {lab_pin.sym} 80 -300 0 0 {name=l6 lab=pcas}
 C {lab_pin.sym} 120 -270 0 0 {name=l7 lab=vn}
 C {lab_pin.sym} 120 -300 0 0 {name=l8 lab=vdd}
-T {28/2: weak inversion, V_SG about 10 mV below M4's, takes the supply change} 140 -320 0 0 0.2 0.2 {}
+T {28/2, two fingers on one drain: weak inversion, takes the supply change; its drain
+junction to the well moves vn at 1 kHz, so the drain is kept small} 140 -320 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M3 l=8u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 480 -400 0 0 {name=l10 lab=pbias}
+C {lab_pin.sym} 480 -400 0 0 {name=l10 lab=pm}
 C {lab_pin.sym} 520 -370 0 0 {name=l11 lab=y3}
 C {lab_pin.sym} 520 -400 0 0 {name=l12 lab=vdd}
-T {14/8: sets pbias, copied by the OTA} 540 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M3C l=2u w=28u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {14/8: sets pm, the gate line of the mirror and the boosters' loads} 540 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M3C l=2u w=28u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l13 lab=y3}
 C {lab_pin.sym} 480 -300 0 0 {name=l14 lab=pcas}
-C {lab_pin.sym} 520 -270 0 0 {name=l15 lab=pbias}
+C {lab_pin.sym} 520 -270 0 0 {name=l15 lab=pm}
 C {lab_pin.sym} 520 -300 0 0 {name=l16 lab=vdd}
 T {28/2: diode taken at its drain, so M3 sits at the V_SD of M4} 540 -320 0 0 0.2 0.2 {}
 
@@ -50,12 +51,13 @@ T {0.5 pF to vdd: pbias follows the supply at high frequency} 720 -380 0 0 0.2 0
 T {Cascode gate} 900 -460 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MQ l=8u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 980 -400 0 0 {name=l20 lab=q}
-C {lab_pin.sym} 1020 -370 0 0 {name=l21 lab=q}
+C {lab_pin.sym} 980 -400 0 0 {name=l20 lab=pbias}
+C {lab_pin.sym} 1020 -370 0 0 {name=l21 lab=pbias}
 C {lab_pin.sym} 1020 -400 0 0 {name=l22 lab=vdd}
-T {14/8: replica of M3 at the same current, q tracks pbias} 1040 -420 0 0 0.2 0.2 {}
+T {14/8: replica of M3 at the same current, so pbias tracks pm. The OTA copies this
+replica and not M3: its gate-drain capacitance to out moved pm and I_B at 1 kHz} 1040 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=RXA w=1u l=193u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -330 0 0 {name=l23 lab=q}
+C {lab_pin.sym} 1000 -330 0 0 {name=l23 lab=pbias}
 C {lab_pin.sym} 1000 -270 0 0 {name=l24 lab=rx1}
 C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=RXB w=1u l=193u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -330 0 0 {name=l25 lab=rx1}
@@ -90,7 +92,7 @@ C {lab_pin.sym} 120 -80 0 0 {name=l42 lab=vss}
 T {40/4: IC 0.3, 160 um2 for the half-step unit noise} -120 -40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=M2C l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -230 0 0 {name=l43 lab=pbias}
+C {lab_pin.sym} 320 -230 0 0 {name=l43 lab=pm}
 C {lab_pin.sym} 280 -200 0 0 {name=l44 lab=g2}
 C {lab_pin.sym} 320 -170 0 0 {name=l45 lab=x2}
 C {lab_pin.sym} 320 -200 0 0 {name=l46 lab=vss}
@@ -132,7 +134,7 @@ C {lab_pin.sym} 120 260 0 0 {name=l68 lab=vss}
 T {0.5/8: strong inversion, holds x2 near 0.4 V at ss and 0.34 V at ff} 140 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=ML2 l=8u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 150 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 280 180 0 0 {name=l70 lab=pbias}
+C {lab_pin.sym} 280 180 0 0 {name=l70 lab=pm}
 C {lab_pin.sym} 320 210 0 0 {name=l71 lab=yl2}
 C {lab_pin.sym} 320 180 0 0 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=ML2C l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -143,12 +145,12 @@ C {lab_pin.sym} 320 260 0 0 {name=l76 lab=vdd}
 T {quarter of M3 and M3C: I_B/4, cascoded so that x2 does not follow vdd} 340 300 0 0 0.2 0.2 {}
 
 T {DAC reference sink} 800 140 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 180 0 0 {name=M5C l=8u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 180 0 0 {name=M5C l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 150 0 0 {name=l77 lab=ibdac}
 C {lab_pin.sym} 880 180 0 0 {name=l78 lab=g5}
 C {lab_pin.sym} 920 210 0 0 {name=l79 lab=x5}
 C {lab_pin.sym} 920 180 0 0 {name=l80 lab=vss}
-T {10/8: regulated cascode, 0.17 V of V_DS left at ss; narrow, because its drain
+T {4/8: regulated cascode, 0.17 V of V_DS left at ss; narrow, because its drain
 capacitance to vss moves the DAC gate line at 1 kHz} 940 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 0 {name=M5 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 250 0 0 {name=l81 lab=x5}
@@ -164,7 +166,7 @@ C {lab_pin.sym} 1120 280 0 0 {name=l88 lab=vss}
 T {2/8: holds x5 at 0.24 V at ss, below the 0.26 V that M5C can leave} 1140 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 180 0 0 {name=ML5 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 150 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 1280 180 0 0 {name=l90 lab=pbias}
+C {lab_pin.sym} 1280 180 0 0 {name=l90 lab=pm}
 C {lab_pin.sym} 1320 210 0 0 {name=l91 lab=yl5}
 C {lab_pin.sym} 1320 180 0 0 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=ML5C l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -201,20 +203,21 @@ C {lab_pin.sym} 1720 -190 0 0 {name=l111 lab=vss_startup}
 C {lab_pin.sym} 1720 -220 0 0 {name=l112 lab=vss}
 T {10/2: holds kick at vss once vn is up} 1740 -170 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -220 0 0 {name=MS3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -250 0 0 {name=l113 lab=pbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -220 0 0 {name=MS3 l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -250 0 0 {name=l113 lab=pm}
 C {lab_pin.sym} 1880 -220 0 0 {name=l114 lab=kick}
 C {lab_pin.sym} 1920 -190 0 0 {name=l115 lab=vss_startup}
 C {lab_pin.sym} 1920 -220 0 0 {name=l116 lab=vss}
-T {0.5/1: pulls pbias down while kick is high} 1940 -170 0 0 0.2 0.2 {}
+T {0.3/16: pulls pm down while kick is high; long, because the leakage of 0.5/1
+at ff, 70 C (4 nA, rising with its drain voltage) moved I_B by 0.3 %/V} 1940 -170 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -220 0 0 {name=MS4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -220 0 0 {name=MS4 l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -250 0 0 {name=l117 lab=pcas}
 C {lab_pin.sym} 2080 -220 0 0 {name=l118 lab=kick}
 C {lab_pin.sym} 2120 -190 0 0 {name=l119 lab=vss_startup}
 C {lab_pin.sym} 2120 -220 0 0 {name=l120 lab=vss}
-T {0.5/1: pulls pcas down while kick is high, because with no current the cascodes
-would keep M3 and M4 off whatever pbias does} 2140 -170 0 0 0.2 0.2 {}
+T {0.3/16: pulls pcas down while kick is high, because with no current the cascodes
+would keep M3 and M4 off whatever pm does} 2140 -170 0 0 0.2 0.2 {}
 
 C {iopin.sym} -200 -740 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -710 0 0 {name=p2 lab=vss}
