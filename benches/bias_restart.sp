@@ -16,7 +16,7 @@ Vdd    vdd    0    {vdd}
 * transient begins.
 .ic v(xcore.xbias.vn)=0 v(xcore.xbias.g2)=0 v(xcore.xbias.g5)=0
 + v(xcore.xbias.x2)=0 v(xcore.xbias.x5)=0
-+ v(xcore.pbias)={vdd} v(xcore.xbias.pcas)={vdd} v(xcore.xbias.q)={vdd}
++ v(xcore.pbias)={vdd} v(xcore.xbias.pm)={vdd} v(xcore.xbias.pcas)={vdd}
 + v(ibdac_dac)={vdd} v(xdac.vcd)={vdd}
 
 .option method=gear reltol=1e-4

@@ -145,12 +145,12 @@ C {lab_pin.sym} 320 260 0 0 {name=l76 lab=vdd}
 T {quarter of M3 and M3C: I_B/4, cascoded so that x2 does not follow vdd} 340 300 0 0 0.2 0.2 {}
 
 T {DAC reference sink} 800 140 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 180 0 0 {name=M5C l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 180 0 0 {name=M5C l=8u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 150 0 0 {name=l77 lab=ibdac}
 C {lab_pin.sym} 880 180 0 0 {name=l78 lab=g5}
 C {lab_pin.sym} 920 210 0 0 {name=l79 lab=x5}
 C {lab_pin.sym} 920 180 0 0 {name=l80 lab=vss}
-T {4/8: regulated cascode, 0.17 V of V_DS left at ss; narrow, because its drain
+T {10/8: regulated cascode, 0.17 V of V_DS left at ss; narrow, because its drain
 capacitance to vss moves the DAC gate line at 1 kHz} 940 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 280 0 0 {name=M5 l=4u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 250 0 0 {name=l81 lab=x5}
@@ -196,12 +196,13 @@ C {lab_pin.sym} 1720 -310 0 0 {name=l107 lab=kick}
 C {lab_pin.sym} 1720 -340 0 0 {name=l108 lab=vdd}
 T {3 x 0.15/60 in series: always-on pull-up, tens of nA} 1740 -300 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -220 0 0 {name=MS2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -220 0 0 {name=MS2 l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -250 0 0 {name=l109 lab=kick}
 C {lab_pin.sym} 1680 -220 0 0 {name=l110 lab=vn}
 C {lab_pin.sym} 1720 -190 0 0 {name=l111 lab=vss_startup}
 C {lab_pin.sym} 1720 -220 0 0 {name=l112 lab=vss}
-T {10/2: holds kick at vss once vn is up} 1740 -170 0 0 0.2 0.2 {}
+T {10/4: holds kick at vss once vn is up; L = 4u, so that at ff, 70 C its leakage
+with vn at vss stays below the pull-up current and kick still rises} 1740 -170 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -220 0 0 {name=MS3 l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -250 0 0 {name=l113 lab=pm}
