@@ -14,7 +14,7 @@ Each note below is a failure that a simulation or a layout check showed while th
 1.1 Reference current too high without cascodes
 -----------------------------------------------
 
-The first beta multiplier had no cascodes, and I_B came out about 1.5 times U_T ln4 / R_b at tt. The pair's drains sat at 0.16 V and 0.75 V, and sg13_lv_nmos in weak inversion at L = 2 um carries 47 % more current at the higher drain voltage, which the loop reads as a larger K. Cascodes M1C and M2C now hold both drains near 0.16 V.
+The first beta multiplier had no cascodes, and I_B came out about 1.5 times U_T ln4 / R_b at tt. The pair's drains sat at 0.16 V and 0.75 V, and sg13_lv_nmos in weak inversion at L = 2 um carries 47 % more current at the higher drain voltage, which the loop reads as a larger K. Cascodes M1C and M2C then held both drains near 0.16 V. Section 1.5 replaced them for supply rejection.
 
 1.2 Start-up branch that never let go
 -------------------------------------
@@ -24,12 +24,25 @@ With a single long pull-up transistor the start-up node kick settled at 0.38 V, 
 1.3 Reference current 8 % low
 -----------------------------
 
-With R_b equal to one 45.5 kohm unit of the R_f string, I_B was 0.92 uA at tt, because the pair runs in moderate inversion and the current is about 1.16 times U_T ln4 / R_b there. R_b is now 162 um long (42 kohm), still of the width and orientation of the R_f units so that the ratio tracks, and I_B is 1.00 uA at tt.
+With R_b equal to one 45.5 kohm unit of the R_f string, I_B was 0.92 uA at tt, because the pair runs in moderate inversion and the current is about 1.16 times U_T ln4 / R_b there. R_b became 162 um long (42 kohm), still of the width and orientation of the R_f units so that the ratio tracks, and I_B was 1.00 uA at tt. With the regulated cascodes of section 1.5 the pair's drains sit higher and R_b is now 175 um (45.5 kohm) for the same 1.00 uA.
 
 1.4 Bias flicker noise through the half-step unit
 -------------------------------------------------
 
 The first channel noise run (tia_noise, tt) gave 0.555 pA/rtHz against 0.5, where the core alone had given 0.275. The half-step unit is on in measurement and carries I_B/20, so the relative flicker noise of I_B reaches pd. The 7/2 PMOS mirror of the bias contributed 150 nV/rtHz each at out, and the 20/2 NMOS diode 84 nV/rtHz. The PMOS mirror is now 14/8 (with the OTA's mirror copies at L = 8 um as well) and the NMOS pair and the DAC reference sink are 40/4, for 0.343 pA/rtHz at tt, 0.315 at ss and 0.410 at ff.
+
+1.5 Supply rejection of the reference
+-------------------------------------
+
+The first redesign for supply rejection put PMOS cascodes on M3 and M4 and kept the NMOS cascodes. A dc step of vdd on the bias alone (ideal gate voltage for the PMOS cascodes, tt) still moved the current through R_b by 1.1 %/V. The cause is the kit's NMOS: an sg13_lv_nmos in weak inversion at 1 uA and 0.25 V of drain-source voltage gains 36 % to 119 %/V of current with its drain voltage at any length from 1 um to 32 um (ss, 0 C), so a plain NMOS cascode gains only about 50 and the pair still follows pbias. The PMOS reaches 3 to 22 %/V. Every NMOS cascode that meets the supply change (M2C under pbias, M5C under the DAC's gate line) is now regulated by a one-transistor booster with a cascoded PMOS load, and the old cascode diode M1C is gone.
+
+NMOS copies of the pair narrower than 40 um carry far less than their W/L predicts in weak inversion (10/4 carries 0.08 of 40/4 at the same gate voltage, ss), so every NMOS copy of vn keeps W = 40 um and L = 4 um.
+
+A cascode gate from a strong-inversion PMOS diode gave M3 0.15 V of drain-source voltage at ss and 0.37 V at ff, so M3 failed its 50 mV margin at ss while M3C left saturation at ff. pcas now sits I_B R_x below a replica of M3, with R_x of rppd like R_b, and M3 keeps 0.18 V at ss. The drift to ff is still 0.13 V, because I_B R_b itself grows by half from ss to ff.
+
+The start-up pull-downs of 0.5/1 leaked 4 nA out of the mirror gate at ff, 70 C, and that leakage grows with the drain voltage, so I_B moved by 0.3 %/V. They are now 0.3/16. The sense transistor MS2 of 10/2 then leaked more than the pull-up chain supplies at ff with vn at vss, kick stayed at 46 mV and the core restarted only after 20 us. MS2 is now 10/4: 12 us at ff.
+
+The DAC's new cascode line vcd came from a unit copy whose cascode sat on vcd itself, so a supply ramp left the whole DAC reference off (8 nA of the 0.88 uA sink current, bias_startup at ss). The copy's cascode gate is now on ibdac.
 
 2 Amplifier
 ===========
