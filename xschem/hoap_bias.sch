@@ -56,19 +56,22 @@ C {lab_pin.sym} 1020 -370 0 0 {name=l21 lab=pbias}
 C {lab_pin.sym} 1020 -400 0 0 {name=l22 lab=vdd}
 T {14/8: replica of M3 at the same current, so pbias tracks pm. The OTA copies this
 replica and not M3: its gate-drain capacitance to out moved pm and I_B at 1 kHz} 1040 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=RXA w=1u l=193u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -330 0 0 {name=l23 lab=pbias}
-C {lab_pin.sym} 1000 -270 0 0 {name=l24 lab=rx1}
-C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=RXB w=1u l=193u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 -330 0 0 {name=l25 lab=rx1}
-C {lab_pin.sym} 1100 -270 0 0 {name=l26 lab=rx2}
-C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=RXC w=1u l=193u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -330 0 0 {name=l27 lab=rx2}
-C {lab_pin.sym} 1200 -270 0 0 {name=l28 lab=rx3}
-C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=RXD w=1u l=193u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -330 0 0 {name=l29 lab=rx3}
-C {lab_pin.sym} 1300 -270 0 0 {name=l30 lab=pcas}
-T {4 x 1/193: 4.4 R_b, so I_B R_x is 4.3 times the pair's 40 mV and M3 keeps
+C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=RXA w=1u l=166u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -330 0 0 {name=lrx0 lab=pbias}
+C {lab_pin.sym} 1000 -270 0 0 {name=lrx1 lab=rx1}
+C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=RXB w=1u l=166u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -330 0 0 {name=lrx2 lab=rx1}
+C {lab_pin.sym} 1100 -270 0 0 {name=lrx3 lab=rx2}
+C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=RXC w=1u l=166u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -330 0 0 {name=lrx4 lab=rx2}
+C {lab_pin.sym} 1200 -270 0 0 {name=lrx5 lab=rx3}
+C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=RXD w=1u l=166u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -330 0 0 {name=lrx6 lab=rx3}
+C {lab_pin.sym} 1300 -270 0 0 {name=lrx7 lab=rx4}
+C {sg13g2_pr/rppd.sym} 1400 -300 0 0 {name=RXE w=1u l=166u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -330 0 0 {name=lrx8 lab=rx4}
+C {lab_pin.sym} 1400 -270 0 0 {name=lrx9 lab=pcas}
+T {5 x 1/166: 4.4 R_b, so I_B R_x is 4.4 times the pair's 40 mV and M3 keeps
 0.18 V of V_SD at ss, 0 C. R_x tracks R_b, so pcas drifts only 0.13 V from ss to ff.} 1000 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -140 0 0 {name=MPNC l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -170 0 0 {name=l31 lab=pcas}
@@ -120,10 +123,11 @@ C {lab_pin.sym} 680 -50 0 0 {name=l61 lab=nr}
 C {lab_pin.sym} 680 -80 0 0 {name=l62 lab=vss}
 T {4 x 40/4: K = 4, separate devices for a common-centroid layout; NMOS copies
 keep W = 40 um, because narrower sg13_lv_nmos carry far less than W/L predicts} 300 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 60 0 0 {name=RB w=1u l=175u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 60 0 0 {name=RB w=1u l=188u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 30 0 0 {name=l63 lab=nr}
 C {lab_pin.sym} 500 90 0 0 {name=l64 lab=vss}
-T {1/175: 45.5 kohm, the width of the R_f units, I_B 1.0 uA at 27 C} 520 50 0 0 0.2 0.2 {}
+T {1/188: 48.9 kohm, the width of the R_f units; I_B 0.93 uA at 27 C, so that the
+sink's copy, which sits at a higher drain voltage than M1, gives the DAC 0.99 uA} 520 50 0 0 0.2 0.2 {}
 
 T {Booster of M2C} 0 140 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=MB2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -142,7 +146,8 @@ C {lab_pin.sym} 320 230 0 0 {name=l73 lab=yl2}
 C {lab_pin.sym} 280 260 0 0 {name=l74 lab=pcas}
 C {lab_pin.sym} 320 290 0 0 {name=l75 lab=g2}
 C {lab_pin.sym} 320 260 0 0 {name=l76 lab=vdd}
-T {quarter of M3 and M3C: I_B/4, cascoded so that x2 does not follow vdd} 340 300 0 0 0.2 0.2 {}
+T {quarter of M3 and M3C: I_B/4, cascoded so that x2 does not follow vdd; at I_B/8
+the operating point at tt no longer converged} 340 300 0 0 0.2 0.2 {}
 
 T {DAC reference sink} 800 140 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 180 0 0 {name=M5C l=8u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
