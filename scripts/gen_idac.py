@@ -15,8 +15,8 @@ HALF_W, HALF_L = "1u", "80u"
 CASCODE_W, CASCODE_L, CASCODE_FINGERS = "8u", "2u", 2
 SWITCH_W, SWITCH_L = "0.5u", "0.13u"
 REFERENCE_UNITS = 10
-CASCODE_BIAS_W, CASCODE_BIAS_L = "1u", "104u"
-MIRROR_W, MIRROR_L = "5u", "4u"
+CASCODE_BIAS_W, CASCODE_BIAS_L = "1u", "52u"
+MIRROR_W, MIRROR_L = "10u", "4u"
 
 BITS = [5, 4, 3, 2, 1, 0]
 
@@ -40,7 +40,8 @@ NOTES = [
     "The drain junction to the well feeds pd through the output switch at 1 kHz, so the drain is kept small. On the source gate line (ibdac)",
     "their drain overlap to the steered nodes moved every unit by 0.15 %/V of supply at 1 kHz.",
     "L = 2u gives four times the output resistance of 2u/0.5u, so a unit at pd follows the reference within 0.03 %/V.",
-    "vcd: a half-unit copy into an NMOS mirror (5u/4u, narrow so that the diode keeps 50 mV over V_DSAT) and a 1u/104u diode, so vcd sits about 60 mV below ibdac and",
+    "vcd: a unit copy into an NMOS mirror (10u/4u) and a 1u/52u diode, so vcd sits about 60 mV below ibdac and",
+    "at half that current the line took 30 us to come up at ss, 0 C.",
     "the source keeps 0.31 V of drain-source voltage at ss, 0 C, the same in the reference and in every unit.",
     "The reference is diode-connected at its cascode drain, so its cascode stays in saturation down to ff.",
     "The copy that feeds vcd has its cascode gate on ibdac, so vcd comes up with the reference current at power-up.",
@@ -147,7 +148,7 @@ def schematic():
 
     # cascode bias: a unit copy mirrored into a long diode
     sheet.text("cascode bias vcd", 3200, -330)
-    (dx, dy, _), (_, sy, _) = sheet.pmos("Msource_vcd", 3200, -200, "mid_vcd", "ibdac", "vdd", HALF_W, HALF_L)
+    (dx, dy, _), (_, sy, _) = sheet.pmos("Msource_vcd", 3200, -200, "mid_vcd", "ibdac", "vdd", SOURCE_W, SOURCE_L)
     sheet.label(3220, sy, "vdd", flip=True)
     sheet.label(dx, dy, "mid_vcd", flip=True)
     (cx, cy, _), (_, csy, _) = sheet.pmos("Mcascode_vcd", 3200, -100, "mirror_vcd", "ibdac", "mid_vcd", CASCODE_W, CASCODE_L, CASCODE_FINGERS)
