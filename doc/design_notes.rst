@@ -147,13 +147,52 @@ The own measurement of LU.b and of the wide-metal spacing rules (scripts/layout_
 5.8 Compacted floorplan
 -----------------------
 
-The first floorplan was 365 um by 277 um (101,250 um²) with its middle empty, because the five capacitors stood in one row above the 188 um rppd array. In the present one the array stands at the left edge over the full height. The OTA, C_c and the bias slot form the lower row, and the four C_f units lie in a row above the routing channel, which leaves 295.7 um by 192.9 um (57,041 um²). C_c became a cell of its own with its pins above the unit, so that it stands beside the OTA's z and out pins.
+The first floorplan was 365 um by 277 um (101,250 um²) with its middle empty, because the five capacitors stood in one row above the 188 um rppd array. In the present one the array stands at the left edge over the full height. The OTA, C_c and the bias slot form the lower row, and the four C_f units lie in a row above the routing channel, which left 295.7 um by 192.9 um (57,041 um²) with the first bias group. With the bias group of section 5.9 and R_x in the array, the core is 306.7 um by 207.7 um (63,708 um², the area figure of ``signoff run signoff/core.toml -j 2``). C_c became a cell of its own with its pins above the unit, so that it stands beside the OTA's z and out pins.
 
-The slot (bias_slot in layout/hoap_core.tcl) is 100 um by 95 um, and the build stops with an error when the bias group is larger. The present group of 73.4 um by 73.0 um stands at its lower left, and only the group's own risers cross the rest of the slot.
+The slot (bias_slot in layout/hoap_core.tcl) is 100 um by 95 um, and the build stops with an error when the bias group is larger. The first group was 73.4 um by 73.0 um, and the present one of section 5.9 is 95.1 um by 90.9 um. Only the group's own risers cross the rest of the slot.
 
 The pd wire now rises straight from the OTA input past the C_f row, whose pin sits on it, to one line over the top of the R_f string. Its run on Metal3 and Metal4 from the OTA to R_f went from about 244 um to 148 um, and it crosses five trunks as before. nr used to run beside the pd line for 120 um at 3.25 um, and now does so for 20 um at 4 um. The vss trunk lies between the channel and the C_f bus, and nr leaves R_b above the resistor heads, so no wire crosses the bodies of the array. The wiring load on pd is nearly unchanged. A capacitance-only extraction of both layouts in Magic gives 131 fF on pd now, against 130 fF before.
 
-``signoff run signoff/core.toml -j 2`` on the new core passed DRC, LVS, extraction and the rf_via_missing fault. core_pm gave 68.8, 71.7 and 64.9 deg at tt, ss and ff, as before, and scripts/layout_rules.py --check measured 38 N+ areas with a worst tie distance of 11.45 um, and 23 wide-line pairs with no violation. At ff_1v32_70c on the extracted core, tia_loop gave 65.06 deg and tia_noise 0.4131 pA/rtHz (65.04 deg and 0.4131 pA/rtHz before).
+``signoff run signoff/core.toml -j 2`` on the compacted core, with the first bias group, passed DRC, LVS, extraction and the rf_via_missing fault. core_pm gave 68.8, 71.7 and 64.9 deg at tt, ss and ff, as before, and scripts/layout_rules.py --check measured 38 N+ areas with a worst tie distance of 11.45 um, and 23 wide-line pairs with no violation. At ff_1v32_70c on the extracted core, tia_loop gave 65.06 deg and tia_noise 0.4131 pA/rtHz (65.04 deg and 0.4131 pA/rtHz before).
+
+5.9 Bias group for the cascoded mirror
+--------------------------------------
+
+The bias with the cascoded PMOS mirror (Hoap receive channel: architecture, section 8) adds the cascodes M3C and M4C, the cascode gate generator (MQ, R_x, MPN and MPNC), the boosters MB2 and MB5 with their loads, the injector MS4 and the supply capacitor CPB. The group was drawn again in layout/hoap_core_bias.tcl, with the size of every device a named value at the top of the script. The matching of the layout table in the architecture (section 6) is extended as given in the table below.
+
+==================================  ===========================================================================
+Devices                             Arrangement
+==================================  ===========================================================================
+M1, M2A..M2D, M5, MPN               two rows of 20/4 halves mirrored about the centre, M1 in the middle column
+                                    with M5 and MPN beside it, dummies at both ends
+M3, M4, MQ, ML2, ML5                one column in one orientation: dummy, M4, M3, MQ, ML2, ML5, MQ, M3, M4,
+                                    dummy
+M3C, M4C, ML2C, ML5C                two columns of 7/2 quarters beside their mirror devices, dummies at both ends
+M2C, M5C, MPNC, MB2, MB5, MS2..MS4  one row above the pair, with a Metal3 band for each net
+R_b, R_x                            the rppd array, two R_x units on either side of R_b
+CPB                                 above the NMOS ring, bottom plate on vdd
+==================================  ===========================================================================
+
+The R_x units are 193 um long, longer than the bias slot is tall, so they stand in the rppd array beside R_b and share its surroundings. The R_x string and R_b leave the top of the array on Metal4 lines (q, nr and pcas) above the heads of every unit, so no wire crosses a resistor body. The array grew by 8 um in width and 18 um in height, and with two more trunks in the channel (q and pcas) and a wider lane the core went from 57,041 um² to 63,708 um². The height of the core now follows the R_x length at 306.7 um² per um, so R_x can grow by about 4 um before the core passes 65,000 um². The longer array lengthens the pd wire to R_f, and the extracted wiring on pd (signoff's capacitance-only netlist) is 138.4 fF against 133.7 fF on the compacted core.
+
+``signoff run signoff/core.toml -j 2`` passed DRC, LVS, extraction, the lock check and the rf_via_missing fault. core_pm gave 68.8, 71.8 and 64.9 deg at tt, ss and ff on the extracted core, and scripts/layout_rules.py --check measured 40 N+ areas with a worst tie distance of 11.47 um and 29 wide-line pairs with no violation. On the extracted core, ``signoff sim signoff/hoap.toml bias_startup --corner ss_1v08_0c`` gave a settling time of 3.90 us, a bias current of 0.856 uA and 21.2 nA in the start-up branch, and ``signoff sim signoff/hoap.toml tia_loop --corner ff_1v32_70c`` gave 65.09 deg.
+
+The start-up faults were made again for the new schematic and layout: MS2 with its gate on vss, and MS3 and MS4 with their drains on a net of their own, since either alone may restart the core. Each patched tree builds with ``make -B netlists layout`` and its drawn core matches its patched schematic in LVS. With MS2's gate on vss, bias_startup at ss gives 19,750 nA in the start-up branch against the limit of 100 nA. The row bias_restart is not measured on this core, because benches/bias_restart.sp still sets an initial condition on vnc, a net that the present schematic no longer has, and signoff voids the run on the ngspice error. In a copy of the bench without that condition, the extracted core restarted in 4.09 us at ss, and with MS3 and MS4 disconnected in 26.5 us, against the limit of 20 us.
+
+5.10 Mirror halves on separate drain nets
+-----------------------------------------
+
+The first drawing joined each half of M3 or M4 to its two cascode quarters by a Metal3 track inside its own slot. The two slots of M3, and those of M4, then held separate y3 and y4 nets, and LVS found two cascoded branches where the schematic has one (20 PMOS in the layout against 16 after parallel devices were merged). The y3 and y4 tracks now run out to buses of their own in the channel beside the PMOS ring.
+
+5.11 Via stack inside a pin
+---------------------------
+
+The top plate of CPB first came down through a via stack onto the pbias pin. Magic writes the pin layer only where the pin's Metal3 is not part of a contact, which left a 0.1 um sliver of Metal3 pin, and the kit's deck reported M3.a. The stacks of both plates now land beside the pins, the top plate's on the pbias bus below its pin and the bottom plate's on the PMOS ring.
+
+5.12 Pull-up gate line off its gate bars
+----------------------------------------
+
+The vss line to the gates of the pull-up MS1A..MS1C first lay at a fixed height in the dummy slot, while the pull-up is placed from its upper end, which follows the heights of the slots above. A trial build with M2C at 22/2.2, M5C at 12/9, MB5 at 2.5/9, MPNC at 5/2.5, ML5 at 1.5/8, ML5C at 3/2.5 and R_x at 198 um, with the schematic changed to match and restored afterwards, moved the pull-up 1 um up. The line then missed the gate bars, and the kit's deck reported M2.d on the lone via pads. The line now runs in the gap above the dummy slot, and the build stops with an error when it misses the bars. After the fix the same trial passed DRC and LVS, with a core of 65,241 um².
 
 6 Records outside CI
 ====================

@@ -93,13 +93,13 @@ proc core_trunk {trunk_y trunk_width x1 x2} {
 # The slot is kept for the whole bias group, width by height, so the group may
 # grow up to it without moving anything else.
 set bias_slot     {100.0 95.0}
-set lane          4.0
+set lane          7.0
 set group_gap     3.0
 set row_y         3.0
 set edge_gap      1.0
 set fb_width      2.0
 set pd_width      2.0
-set nr_width      1.0
+set lane_width    1.0
 
 # Channel trunks from the bottom up, net and width. vref and pbias sit lowest
 # because their risers run beside the pd riser, and vss sits highest, between
@@ -114,11 +114,13 @@ set trunk_order {
     ibdac        1.5
     vss_startup  1.5
     nr           1.5
+    q            1.5
+    pcas         1.5
     vss          3.0
 }
 
 proc draw_hoap_core {} {
-    global bias_slot lane group_gap row_y edge_gap fb_width pd_width nr_width
+    global bias_slot lane group_gap row_y edge_gap fb_width pd_width lane_width
     global trunk_gap trunk_order
 
     draw_hoap_core_bias
@@ -149,6 +151,7 @@ proc draw_hoap_core {} {
     lassign [core_place hoap_core_bias bias $slot_x $row_y] x1 y1 x2 y2
     set width [expr {$x2 - $x1}]
     set height [expr {$y2 - $y1}]
+    puts [format "bias group: %.2f um x %.2f um" $width $height]
     if {$width > $slot_width || $height > $slot_height} {
         error [format "bias group is %.2f um x %.2f um, beyond its slot of %.2f um x %.2f um" \
             $width $height $slot_width $slot_height]
@@ -230,21 +233,23 @@ proc draw_hoap_core {} {
     core_via3 $x1 $y1 $x2 [expr {$y1 + 2.0}]
     shape_pin pd metal4 0.0 [expr {$pd_y - $half}] 2.0 [expr {$pd_y + $half}]
 
-    # nr: R_b's pin out on Metal4 above the heads of the string, clear of the
-    # resistor bodies, then down the lane on Metal3 beside the vss riser and
-    # along its trunk to the bias group
-    lassign $trunk(nr) nr_y width
-    set half [expr {$width / 2.0}]
-    lassign [core_port resistors/nr] x1 y1 x2 y2
-    set exit_y [expr {[lindex $resistors 3] - 2.7}]
+    # nr, q and pcas: the lines that leave the top of the array end at its
+    # right edge, and each goes on in Metal4 to a Metal3 column of its own in
+    # the lane, down to its trunk and along it to the bias group
     set lane_x [expr {[lindex $resistors 2] + 2.5}]
-    set lane_right [expr {$lane_x + $nr_width}]
-    shape_rect metal4 $x1 [expr {$exit_y - $nr_width}] $lane_right $exit_y
-    core_via3 $lane_x [expr {$exit_y - $nr_width}] $lane_right $exit_y
-    shape_rect metal3 $lane_x [expr {$nr_y - $half}] $lane_right $exit_y
-    core_via3 $lane_x [expr {$nr_y - $half}] $lane_right [expr {$nr_y + $half}]
-    lassign [core_riser bias/nr $nr_y $width] rx1 rx2
-    core_trunk $nr_y $width $lane_x $rx2
+    foreach net {nr q pcas} {
+        lassign $trunk($net) trunk_y width
+        set half [expr {$width / 2.0}]
+        lassign [core_port resistors/$net] x1 y1 x2 y2
+        set lane_right [expr {$lane_x + $lane_width}]
+        shape_rect metal4 $x1 $y1 $lane_right $y2
+        core_via3 $lane_x $y1 $lane_right $y2
+        shape_rect metal3 $lane_x [expr {$trunk_y - $half}] $lane_right $y2
+        core_via3 $lane_x [expr {$trunk_y - $half}] $lane_right [expr {$trunk_y + $half}]
+        lassign [core_riser bias/$net $trunk_y $width] rx1 rx2
+        core_trunk $trunk_y $width $lane_x $rx2
+        set lane_x [expr {$lane_right + 0.5}]
+    }
 
     # ==========================================================================
     # Far end of the feedback network

@@ -52,7 +52,7 @@ The ports of the channel, spice/hoap_afe.spice, are listed in the table below. A
 
 ## 3 Drawn core
 
-hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 295.7 µm by 192.9 µm (57,041 µm², the area figure of `signoff run signoff/core.toml` on the layout that `make layout` builds). One rppd array, which holds the eleven R_f units with R_b among them, stands at the left edge. Beside it the OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. All five capacitors are equal cap_cmim units. The input pair is a common-centroid array of single fingers with dummies, the K = 4 pair has M1 at its centroid, and the mirrors are interleaved with dummies. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS by Magic and netgen, and is extracted with capacitances only. Every channel bench simulates the extracted core, and the xschem leaves inside it carry no estimated wire loads. The failures met while drawing it are recorded in the design notes, section 5.
+hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 306.7 µm by 207.7 µm (63,708 µm², the area figure of `signoff run signoff/core.toml -j 2` on the layout that `make layout` builds). One rppd array, which holds the eleven R_f units with R_b and the four R_x units among them, stands at the left edge. Beside it the OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. The five capacitors of the feedback network and the OTA are equal cap_cmim units. The input pair is a common-centroid array of single fingers with dummies, the K = 4 pair has M1 at its centroid, and the mirrors are interleaved with dummies. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS by Magic and netgen, and is extracted with capacitances only. Every channel bench simulates the extracted core, and the xschem leaves inside it carry no estimated wire loads. The failures met while drawing it are recorded in the design notes, section 5.
 
 ## 4 Results
 
