@@ -12,10 +12,10 @@ from pathlib import Path
 
 SOURCE_W, SOURCE_L = "1u", "40u"
 HALF_W, HALF_L = "1u", "80u"
-CASCODE_W, CASCODE_L, CASCODE_FINGERS = "8u", "2u", 2
+CASCODE_W, CASCODE_L, CASCODE_FINGERS = "2u", "2u", 1
 SWITCH_W, SWITCH_L = "0.5u", "0.13u"
 REFERENCE_UNITS = 10
-CASCODE_BIAS_W, CASCODE_BIAS_L = "1u", "52u"
+CASCODE_BIAS_W, CASCODE_BIAS_L = "1u", "80u"
 MIRROR_W, MIRROR_L = "10u", "4u"
 
 BITS = [5, 4, 3, 2, 1, 0]
@@ -36,13 +36,13 @@ NOTES = [
     "and for the half unit's noise (0.11 pA/rtHz at 1 kHz, ff) against 0.14. W = 1u keeps the 4 nm width draw at 0.4 %.",
     "Half unit: W/L = 1u/80u, the unit's overdrive at half its current, so I_B/20.",
     "Reference: 10 unit cells in parallel, diode-connected at ibdac, so one unit carries I_B/10.",
-    "Cascodes: W/L = 8u/2u in weak inversion, two fingers on one drain, gates on vcd, a line of their own.",
-    "The drain junction to the well feeds pd through the output switch at 1 kHz, so the drain is kept small. On the source gate line (ibdac)",
+    "Cascodes: W/L = 2u/2u, gates on vcd, a line of their own. Their gate overlap and drain junction feed pd",
+    "through the output switch at 1 kHz (0.05 %/V of supply at 8u wide), so they are kept narrow. On the source gate line (ibdac)",
     "their drain overlap to the steered nodes moved every unit by 0.15 %/V of supply at 1 kHz.",
-    "L = 2u gives four times the output resistance of 2u/0.5u, so a unit at pd follows the reference within 0.03 %/V.",
-    "vcd: a unit copy into an NMOS mirror (10u/4u) and a 1u/52u diode, so vcd sits about 60 mV below ibdac and",
-    "at half that current the line took 30 us to come up at ss, 0 C.",
-    "the source keeps 0.31 V of drain-source voltage at ss, 0 C, the same in the reference and in every unit.",
+    "L = 2u gives about four times the output resistance of 2u/0.5u, so a unit at pd follows the reference within 0.03 %/V.",
+    "vcd: a unit copy into an NMOS mirror (10u/4u) and a 1u/80u diode, so that the source keeps about 0.33 V",
+    "of drain-source voltage at ss, 0 C, the same in the reference and in every unit. At half that current",
+    "the line took 30 us to come up at ss, 0 C.",
     "The reference is diode-connected at its cascode drain, so its cascode stays in saturation down to ff.",
     "The copy that feeds vcd has its cascode gate on ibdac, so vcd comes up with the reference current at power-up.",
     "Steering switches: W/L = 0.5u/0.13u PMOS per unit, gate at 0 V when on. A low bit steers its units to vss,",
