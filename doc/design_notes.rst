@@ -55,7 +55,32 @@ With a 40/2 PMOS input pair the OTA's flicker noise took most of the noise margi
 2.2 Supply rejection
 --------------------
 
-The stretch row asks for 50 dB at 1 kHz, and the schematic gives about 20 dB. The amplifier itself is not the cause: with 3.5 uA cancelled, the DAC current follows I_B, and I_B moves by about 4.6 %/V with the supply (tia_psrr with current probes added, tt). The PMOS mirror of the bias sees its drain-source voltage change with vdd on one side only, and the NMOS cascodes let the pair's drains move by about 17 mV/V, which weak-inversion drain-induced barrier lowering turns into current. Three attempts are recorded: L = 8 um in the PMOS mirror took the row from 16.4 dB to 20.2 dB, L = 4 um in the NMOS pair to 20.7 dB, and L = 8 um cascodes (not kept, for four times their area) to 22.9 dB. Reaching 50 dB needs a supply sensitivity of I_B near 0.2 %/V, which a self-biased reference of this kind does not give without regulated cascodes or a supply-independent DAC reference.
+The stretch row asks for 50 dB at 1 kHz. The first channel gave about 20 dB, because the DAC current follows I_B and I_B moved by about 4.6 %/V with the supply. Three attempts on that design are kept as a record: L = 8 um in the PMOS mirror took the row from 16.4 dB to 20.2 dB, L = 4 um in the NMOS pair to 20.7 dB, and L = 8 um cascodes (not kept, for four times their area) to 22.9 dB.
+
+The reference was then redesigned (section 1.5), and tia_psrr now prints the split of the architecture's budget: S_IB of the current that the core sinks from the DAC and S_DAC of the DAC's output, both from a 20 mV dc step of vdd about the corner's supply, the same two at 1 kHz from the ac run, and the amplifier alone at code 0 with the half-step unit off and no ambient. Each attempt below is a tia_psrr run on the schematics with their estimated wire loads (``signoff sim`` on a configuration that lists no layout for hoap_core).
+
+================================================================  =========  =========  =========
+Attempt                                                           tt (dB)    ss (dB)    ff (dB)
+================================================================  =========  =========  =========
+4: PMOS cascodes, regulated NMOS cascodes, DAC cascodes 8u/2u     \-         39.2       \-
+5: DAC cascodes on a line of their own, narrow NMOS cascodes      47.6       45.2       43.7
+6: OTA on a replica of the mirror, 0.3/16 start-up pull-downs     53.2       50.6       53.0
+7: currents trimmed for the supply budget, DAC cascodes 2u/2u     53.9       51.2       52.7
+================================================================  =========  =========  =========
+
+Between attempts 4 and 7 the dc sensitivities were already near their final values, and the 1 kHz figure was set by capacitance from nodes that follow vdd into nodes that do not. The OTA's second stage (112/8) hung its gate-drain capacitance on the mirror gate, whose 55 kohm diode impedance let it lag the supply, and the lag moved both PMOS currents by 0.12 %/V at 1 kHz. An ideal buffer in that line (a test only) gave 2.4 dB, and the OTA now copies the replica MQ instead. The DAC cascodes' gate overlap and drain junction fed pd through the output switches, 0.05 %/V at 8 um width. The leakage of the start-up pull-downs at ff is in section 1.5.
+
+The split of attempt 7 on the schematics is given below, in %/V. The budgets of the architecture's section 8 are 0.05 %/V for S_IB and 0.03 %/V for the copy (S_DAC minus S_IB).
+
+==========  =====  =============  ============  =========  ============  =============  ==========
+Corner      Code   S_IB dc        S_DAC dc      copy dc    S_IB 1 kHz    S_DAC 1 kHz    amp alone
+==========  =====  =============  ============  =========  ============  =============  ==========
+tt          35     0.067          0.055         \-0.012    0.089         0.117          82.1 dB
+ss          43     0.066          0.069         0.003      0.098         0.144          80.8 dB
+ff          21     0.111          0.143         0.033      0.113         0.149          78.0 dB
+==========  =====  =============  ============  =========  ============  =============  ==========
+
+S_IB misses its 0.05 %/V budget at every corner and the copy misses 0.03 %/V at ff, while the whole reaches 50 dB because the amplifier alone has 16 dB more than its budget. What remains in S_IB is the regulated cascodes' limited loop gain (NMOS boosters of about 50) and the drift of the cascode gate (section 1.5), which leaves M3C with 0.1 V of drain-source voltage at ff. ``make headroom`` prints every bias and DAC device's margin above the model's V_DSAT at ss, 1.08 V, 0 C; the smallest is 58 mV (M1), with the self-cascode that feeds vcd judged as one pair.
 
 3 Comparator
 ============
