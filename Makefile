@@ -70,7 +70,7 @@ flow:
 # Each block's shortest bench at the crossings of the corners' ranges: corner,
 # extra settings and the name of the run.
 CROSSINGS  := benches/crossings.toml
-SHORTEST   := bias_startup bias_restart tia_loop tia_ac comp_offset
+SHORTEST   := bias_startup bias_restart tia_loop tia_ac tia_psrr tia_noise comp_offset
 CROSSED    := "ss_1v08_0c temp=70 ss_1v08_70c" \
               "ff_1v32_70c vdd=1.08 ff_1v08_70c" \
               "ff_1v32_70c temp=0 ff_1v32_0c" \
