@@ -238,11 +238,11 @@ sar_bench runs the model with ideal parameters (tests/cases/ideal.params) at bot
 10 Layout
 =========
 
-hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 306.7 µm by 207.7 µm (63,708 µm², the area figure of ``signoff run signoff/core.toml -j 2``). The rppd array, which holds the eleven units of R_f with R_b and the four units of R_x among them, stands at the left edge. The OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. All five capacitors of the feedback network and the amplifier are equal cap_cmim units. The bias group occupies 95.1 µm by 90.9 µm of its slot, and the build stops with an error if the group outgrows the slot. The input pair and the K = 4 pair are common-centroid arrays with dummies, and the PMOS mirror of the bias is interleaved with its cascodes and dummies in one column. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS, and is extracted with capacitances only (signoff/core.toml). In the same run, the loop of the extracted core alone (core_loop) gives 68.8°, 71.8° and 64.9° of phase margin at tt, ss and ff. The own measurement of LU.b gives a worst tie distance of 11.47 µm over 40 N+ areas, and the wide-metal spacing measurement finds no violation over 29 wide-line pairs.
+hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 308.7 µm by 200.9 µm (62,024 µm², the area figure of ``signoff run signoff/core.toml -j 2``). The rppd array, which holds the eleven units of R_f with R_b and the five segments of R_x among them, stands at the left edge. The OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. All five capacitors of the feedback network and the amplifier are equal cap_cmim units. The bias group occupies 95.3 µm by 90.9 µm of its slot, and the build stops with an error if the group outgrows the slot. The input pair and the K = 4 pair are common-centroid arrays with dummies, and the PMOS mirror of the bias is interleaved with its cascodes and dummies in one column. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS, and is extracted with capacitances only (signoff/core.toml). In the same run, the loop of the extracted core alone (core_loop) gives 68.6°, 71.5° and 64.9° of phase margin at tt, ss and ff. The own measurement of LU.b gives a worst tie distance of 11.47 µm over 40 N+ areas, and the wide-metal spacing measurement finds no violation over 36 wide-line pairs.
 
 .. figure:: plots/layout.png
 
-   hoap_core, 306.7 µm by 207.7 µm
+   hoap_core, 308.7 µm by 200.9 µm
 
 11 Not met and not built
 ========================

@@ -160,9 +160,9 @@ The own measurement of LU.b and of the wide-metal spacing rules (scripts/layout_
 5.8 Compacted floorplan
 -----------------------
 
-The first floorplan was 365 um by 277 um (101,250 um²) with its middle empty, because the five capacitors stood in one row above the 188 um rppd array. In the present one the array stands at the left edge over the full height. The OTA, C_c and the bias slot form the lower row, and the four C_f units lie in a row above the routing channel, which left 295.7 um by 192.9 um (57,041 um²) with the first bias group. With the bias group of section 5.9 and R_x in the array, the core is 306.7 um by 207.7 um (63,708 um², the area figure of ``signoff run signoff/core.toml -j 2``). C_c became a cell of its own with its pins above the unit, so that it stands beside the OTA's z and out pins.
+The first floorplan was 365 um by 277 um (101,250 um²) with its middle empty, because the five capacitors stood in one row above the 188 um rppd array. In the present one the array stands at the left edge over the full height. The OTA, C_c and the bias slot form the lower row, and the four C_f units lie in a row above the routing channel, which left 295.7 um by 192.9 um (57,041 um²) with the first bias group. With the bias group of section 5.9 and R_x in the array, the core was 306.7 um by 207.7 um (63,708 um²). For the final bias schematic (section 5.13) it is 308.7 um by 200.9 um (62,024 um², the area figure of ``signoff run signoff/core.toml -j 2``). C_c became a cell of its own with its pins above the unit, so that it stands beside the OTA's z and out pins.
 
-The slot (bias_slot in layout/hoap_core.tcl) is 100 um by 95 um, and the build stops with an error when the bias group is larger. The first group was 73.4 um by 73.0 um, and the present one of section 5.9 is 95.1 um by 90.9 um. Only the group's own risers cross the rest of the slot.
+The slot (bias_slot in layout/hoap_core.tcl) is 100 um by 95 um, and the build stops with an error when the bias group is larger. The first group was 73.4 um by 73.0 um, the one of section 5.9 was 95.1 um by 90.9 um, and the present one of section 5.13 is 95.3 um by 90.9 um. Only the group's own risers cross the rest of the slot.
 
 The pd wire now rises straight from the OTA input past the C_f row, whose pin sits on it, to one line over the top of the R_f string. Its run on Metal3 and Metal4 from the OTA to R_f went from about 244 um to 148 um, and it crosses five trunks as before. nr used to run beside the pd line for 120 um at 3.25 um, and now does so for 20 um at 4 um. The vss trunk lies between the channel and the C_f bus, and nr leaves R_b above the resistor heads, so no wire crosses the bodies of the array. The wiring load on pd is nearly unchanged. A capacitance-only extraction of both layouts in Magic gives 131 fF on pd now, against 130 fF before.
 
@@ -206,6 +206,56 @@ The top plate of CPB first came down through a via stack onto the pbias pin. Mag
 ----------------------------------------
 
 The vss line to the gates of the pull-up MS1A..MS1C first lay at a fixed height in the dummy slot, while the pull-up is placed from its upper end, which follows the heights of the slots above. A trial build with M2C at 22/2.2, M5C at 12/9, MB5 at 2.5/9, MPNC at 5/2.5, ML5 at 1.5/8, ML5C at 3/2.5 and R_x at 198 um, with the schematic changed to match and restored afterwards, moved the pull-up 1 um up. The line then missed the gate bars, and the kit's deck reported M2.d on the lone via pads. The line now runs in the gap above the dummy slot, and the build stops with an error when it misses the bars. After the fix the same trial passed DRC and LVS, with a core of 65,241 um².
+
+5.13 Bias group for the final bias schematic
+--------------------------------------------
+
+The final bias schematic moved the gate line of M3 and M4 to an internal net pm and gave the pin pbias to the replica MQ, whose gate and drain also hold the top of R_x and the top plate of CPB. The OTA now copies MQ. In the group, the old pbias bus became pm and the old q bus became pbias, so MQ stays in the mirror column between M3 and M4 and CPB keeps its pad on the pbias bus. The q trunk of the channel is gone, and the pbias trunk runs from the lane past the OTA to the group. The other changes are listed in the table below.
+
+==================================  ===========================================================================
+Devices                             Change
+==================================  ===========================================================================
+M3C, M4C                            28/2 in two fingers in the schematic, still four 7/2 quarters in the
+                                    column; LVS merges them
+MS2                                 10/4, in row 2 as before
+MS3, MS4                            0.3/16, 16.7 um long, side by side in a row of their own above the bands
+                                    of row 2, from MB5 to past MS2, with four bands above them (pm, kick,
+                                    vss_startup, pcas); M2C moved next to M5C to free the space
+R_b                                 188 um, now the longest unit and the height of the array
+R_x                                 five 166 um segments, RXE and RXD left of R_b and RXC, RXB and RXA right
+                                    of it
+==================================  ===========================================================================
+
+Every unit of the array starts at the same height. With an odd number of R_x segments the two ends of the string lie at opposite ends of the units, so pcas leaves the upper head of RXE on Metal4 and pbias leaves the lower head of RXA. The joint across R_b runs on Metal3 above its head, and the pbias end drops on Metal2 past the R_f joint beneath it to a Metal3 line below the lower heads of RF6 to RF11. That line changes to Metal4 before the vss strap of the right dummy and reaches the lane at the foot of the core, where a Metal3 column of its own rises to the pbias trunk. No wire crosses a resistor body. The array is 6.8 um lower and 2 um wider than before, and the core went from 63,708 um² to 62,024 um². The height still follows the array at 308.7 um² per um, so R_b can grow by about 9 um before the core passes 65,000 um².
+
+``signoff run signoff/core.toml -j 2`` passed DRC, LVS (58 devices and 8 ports), extraction, the lock check and the rf_via_missing fault. core_pm gave 68.6, 71.5 and 64.9 deg at tt, ss and ff on the extracted core. scripts/layout_rules.py --check measured 40 N+ areas with a worst tie distance of 11.47 um, and 36 wide-line pairs with no violation. The extracted wiring on pd is 137.1 fF (138.4 fF before). The runs below are on the extracted core.
+
+======================================================  =============  ==================================================
+Run                                                     Corner         Result
+======================================================  =============  ==================================================
+``signoff sim signoff/hoap.toml bias_startup``          ss_1v08_0c     settled in 4.68 us, I_B 0.793 uA, start-up branch
+                                                                       21.2 nA, core supply 10.12 uA
+``signoff sim signoff/hoap.toml bias_restart``          ss_1v08_0c     restart in 2.84 us
+``signoff sim signoff/hoap.toml tia_loop``              ff_1v32_70c    65.12 deg
+======================================================  =============  ==================================================
+
+The start-up faults were made again for the new schematic and layout. Each patched tree builds with ``make -B netlists layout``, its drawn core is clean in DRC and matches its patched schematic in LVS. The table below gives the same benches at ss_1v08_0c with each fault.
+
+=====================================  ====================================================  ==========================================
+Fault                                  bias_startup                                          bias_restart
+=====================================  ====================================================  ==========================================
+MS2 with its gate on vss               start-up branch 2,206 nA, startup_off missed          restart in 11.15 us, met
+                                       (at most 100 nA); settled in 14.83 us
+MS3 and MS4 drains on a net of         never settles (100 us, bias_settle missed),           never restarts (100 us), bias_restart
+their own                              start-up branch 1.04 nA                               missed (at most 20 us)
+=====================================  ====================================================  ==========================================
+
+With the long 0.3/16 pull-downs the stuck gate draws 2,206 nA against 19,750 nA with the 0.5/1 devices before. With the branch open the core no longer starts from the supply ramp at ss either.
+
+5.14 Metal1 area of the narrow pull-downs
+-----------------------------------------
+
+The first drawing of MS3 and MS4 at 0.3/16 failed M1.d in the kit's deck at four places. The generator's source and drain metal1 of a 0.3 um wide cell is 0.3 um by 0.21 um, 0.063 um² against the 0.09 um² of the rule. The bias script now lengthens that metal1 by 0.2 um outward at both ends of every cell narrower than 0.5 um. The tab that joins the Metal2 strip of such a cell to its riser is placed at the middle of the strip, because at the height used for the wider cells it would lie 0.2 um beside the upper gate bar, below the 0.21 um of M2.b.
 
 6 Records outside CI
 ====================

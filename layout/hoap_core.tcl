@@ -114,7 +114,6 @@ set trunk_order {
     ibdac        1.5
     vss_startup  1.5
     nr           1.5
-    q            1.5
     pcas         1.5
     vss          3.0
 }
@@ -184,7 +183,7 @@ proc draw_hoap_core {} {
     # group pins on each net, and how far the trunk reaches
     set nets {
         vref         {ota/vref}                           core
-        pbias        {ota/pbias bias/pbias}               -
+        pbias        {ota/pbias}                          -
         vss          {ota/vss bias/vss}                   core
         vdd          {ota/vdd bias/vdd}                   core
         out          {ota/out compensation/out}           core
@@ -233,18 +232,19 @@ proc draw_hoap_core {} {
     core_via3 $x1 $y1 $x2 [expr {$y1 + 2.0}]
     shape_pin pd metal4 0.0 [expr {$pd_y - $half}] 2.0 [expr {$pd_y + $half}]
 
-    # nr, q and pcas: the lines that leave the top of the array end at its
-    # right edge, and each goes on in Metal4 to a Metal3 column of its own in
-    # the lane, down to its trunk and along it to the bias group
+    # nr and pcas leave the top of the array and pbias its foot, each at the
+    # right edge. Each goes on in Metal4 to a Metal3 column of its own in the
+    # lane, to its trunk and along it to the bias group.
     set lane_x [expr {[lindex $resistors 2] + 2.5}]
-    foreach net {nr q pcas} {
+    foreach net {pbias nr pcas} {
         lassign $trunk($net) trunk_y width
         set half [expr {$width / 2.0}]
         lassign [core_port resistors/$net] x1 y1 x2 y2
         set lane_right [expr {$lane_x + $lane_width}]
         shape_rect metal4 $x1 $y1 $lane_right $y2
         core_via3 $lane_x $y1 $lane_right $y2
-        shape_rect metal3 $lane_x [expr {$trunk_y - $half}] $lane_right $y2
+        shape_rect metal3 $lane_x [expr {min($y1, $trunk_y - $half)}] \
+            $lane_right [expr {max($y2, $trunk_y + $half)}]
         core_via3 $lane_x [expr {$trunk_y - $half}] $lane_right [expr {$trunk_y + $half}]
         lassign [core_riser bias/$net $trunk_y $width] rx1 rx2
         core_trunk $trunk_y $width $lane_x $rx2

@@ -8,7 +8,8 @@
 
 # Width and length in um. The pair devices (M1, M2A..M2D, M5, MPN, 40/4) are
 # drawn as two halves each, the mirror devices (M3, M4, MQ, 14/8) as two
-# halves and the mirror cascodes (M3C, M4C, 28/2) as four quarters.
+# halves and the mirror cascodes (M3C, M4C, 28/2 in two fingers) as four
+# quarters.
 array set bias_size {
     pair        {20    4}
     M2C         {20    2}
@@ -16,9 +17,9 @@ array set bias_size {
     M5C         {10    8}
     MB5         {2     8}
     MPNC        {4     2}
-    MS2         {10    2}
-    MS3         {0.5   1}
-    MS4         {0.5   1}
+    MS2         {10    4}
+    MS3         {0.3   16}
+    MS4         {0.3   16}
     mirror      {7     8}
     ML2         {3.5   8}
     ML5         {1     8}
@@ -154,7 +155,11 @@ proc bias_reach {name side band {mode any}} {
     if {$mode eq "direct"} {
         error "bias group: band $band is off the $side strip of $name"
     }
-    set tab [expr {max($low + 0.22, $high - 0.5)}]
+    if {$y2 - $y1 < 1.2} {
+        set tab [expr {($y1 + $y2) / 2.0}]
+    } else {
+        set tab [expr {max($low + 0.22, $high - 0.5)}]
+    }
     if {$side eq "left"} {
         set riser [list [expr {$x - 0.6}] [expr {$x - 0.3}]]
         shape_rect metal2 [lindex $riser 0] [expr {$tab - 0.15}] [expr {$x + 0.2}] [expr {$tab + 0.15}]
@@ -180,6 +185,17 @@ proc bias_spine {name band} {
     shape_rect metal2 [expr {$x - 0.15}] [expr {min($bar, $b1)}] [expr {$x + 0.15}] [expr {max($y2 - 0.005, $b2)}]
     shape_rect via2 [expr {$x - 0.15}] [expr {$centre - 0.15}] [expr {$x + 0.15}] [expr {$centre + 0.15}]
     return [list [expr {$x - 0.15}] [expr {$x + 0.15}]]
+}
+
+# The source and drain metal1 of a cell narrower than 0.5 um is below the
+# Metal1 area of M1.d, so it is lengthened out of the cell on both sides.
+proc bias_widen {name} {
+    global bias_device
+    lassign $bias_device($name) x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    foreach {outer inner} [list [expr {$x1 - 0.2}] [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] [expr {$x2 + 0.2}]] {
+        shape_rect metal1 $outer [expr {$middle - 0.105}] $inner [expr {$middle + 0.105}]
+    }
 }
 
 proc bias_ptap {x1 y1 x2 y2} {
@@ -291,17 +307,17 @@ proc draw_hoap_core_bias {} {
     set strip2 [expr {$row1 + $pair_height + 0.76}]
     set row2   [expr {$strip2 + $ring + $row_gap}]
 
-    # cascodes, boosters and start-up devices from the left: drain strip,
-    # source strip and gate
+    # cascodes, boosters and the start-up sense from the left: drain strip,
+    # source strip and gate. M5C stands first, on the ibdac bus, and the
+    # tall M2C next to it, so that the low devices after it leave room above
+    # the row's bands.
     set row2_devices {
         M5C   {ibdac  x5           g5}
+        M2C   {pm     x2           g2}
         MB5   {vss    g5           x5}
         MB2   {vss    g2           x2}
-        M2C   {pbias  x2           g2}
         MPNC  {pcas   xpn          g5}
         MS2   {kick   vss_startup  vn}
-        MS3   {pbias  vss_startup  kick}
-        MS4   {pcas   vss_startup  kick}
     }
     set x $column
     set row2_height 0.0
@@ -312,14 +328,50 @@ proc draw_hoap_core_bias {} {
         set row2_height [expr {max($row2_height, $height)}]
     }
     set row2_right [expr {$x - $row2_gap + 0.8}]
+
+    # Net bands across row 2, and the start-up pull-downs side by side above
+    # them from MB5 on, with bands of their own higher still
+    set row2_bands {
+        vss          2.0
+        x5           3.0
+        g5           4.0
+        x2           5.0
+        g2           6.0
+        xpn          7.0
+        pcas         8.0
+        pm           9.0
+        kick         10.0
+        vss_startup  11.0
+        vn           12.0
+    }
+    set row3_devices {
+        MS3   {pm     vss_startup  kick}
+        MS4   {pcas   vss_startup  kick}
+    }
+    set row3_bands {
+        pm           2.0
+        kick         3.0
+        vss_startup  4.0
+        pcas         5.0
+    }
+    set row3 [expr {$row2 + [lindex $row2_bands end] + 1.0}]
+    set x $row2_x(MB5)
+    foreach {name nets} $row3_devices {
+        lassign [bias_extent nmos $name] width height
+        set row3_x($name) $x
+        set x [expr {$x + $width + $row2_gap}]
+    }
+    set row3_right [expr {$x - $row2_gap + 0.8}]
+    set row3_top [expr {$row3 + [lindex $row3_bands end] + 0.25}]
+
     set pair_right [expr {$column + 8 * $pitch + $pair_width}]
-    set nring_right [expr {max($row2_right, $pair_right) + 0.8 + $ring}]
-    set nring_top [expr {$row2 + $row2_height + 1.0 + $ring}]
+    set nring_right [expr {max($row2_right, $row3_right, $pair_right) + 0.8 + $ring}]
+    set nring_top [expr {max($row2 + $row2_height, $row3_top) + 1.0 + $ring}]
     set nring [list 0.05 0.05 $nring_right $nring_top]
 
     # channel buses between the NMOS and PMOS rings, left to right
     set x [expr {$nring_right + 0.8}]
-    foreach net {x2 x5 xpn vss_startup vn g2 pcas g5 kick pbias q y3 y4} {
+    foreach net {x2 x5 xpn vss_startup vn g2 pcas g5 kick pm pbias y3 y4} {
         set bus($net) [list $x [expr {$x + $bus_width}]]
         set x [expr {$x + $bus_pitch}]
     }
@@ -428,35 +480,35 @@ proc draw_hoap_core_bias {} {
     # Cascodes, boosters and start-up
     # =========================================================================
 
-    # One row of single devices with a band for each net across the row and
-    # out to its bus. A strip that does not reach its band climbs beside its
+    # Rows of single devices with a band for each net across the row and out
+    # to its bus. A strip that does not reach its band climbs beside its
     # cell, and a gate runs down over its channel or up out of the cell.
-    set bands {
-        vss          2.0
-        x5           3.0
-        g5           4.0
-        x2           5.0
-        g2           6.0
-        xpn          7.0
-        pcas         8.0
-        pbias        9.0
-        kick         10.0
-        vss_startup  11.0
-        vn           12.0
-    }
-    foreach {net offset} $bands {
+    foreach {net offset} $row2_bands {
         set row2_band($net) [bias_centred [expr {$row2 + $offset}] 0.5]
     }
-    foreach {name nets} $row2_devices {
-        lassign $nets left right gate
-        bias_fet nmos $name $name $row2_x($name) $row2
-        if {$left eq "ibdac"} {
-            set ibdac_low [expr {$row2 + 0.4}]
-        } else {
-            bias_join runs $left $row2_band($left) [bias_reach $name left $row2_band($left)]
+    foreach {net offset} $row3_bands {
+        set row3_band($net) [bias_centred [expr {$row3 + $offset}] 0.5]
+    }
+    foreach row {row2 row3} {
+        foreach {name nets} [set ${row}_devices] {
+            lassign $nets left right gate
+            set x [set ${row}_x($name)]
+            bias_fet nmos $name $name $x [set $row]
+            set bands [array get ${row}_band]
+            if {$left eq "ibdac"} {
+                set ibdac_low [expr {$row2 + 0.4}]
+            } else {
+                set band [dict get $bands $left]
+                bias_join runs $left $band [bias_reach $name left $band]
+            }
+            set band [dict get $bands $right]
+            bias_join runs $right $band [bias_reach $name right $band]
+            set band [dict get $bands $gate]
+            bias_join runs $gate $band [bias_spine $name $band]
+            if {[lindex $bias_size($name) 0] < 0.5} {
+                bias_widen $name
+            }
         }
-        bias_join runs $right $row2_band($right) [bias_reach $name right $row2_band($right)]
-        bias_join runs $gate $row2_band($gate) [bias_spine $name $row2_band($gate)]
     }
 
     # vss out to the left side of the ring
@@ -495,10 +547,10 @@ proc draw_hoap_core_bias {} {
     }
     array set branch {
         M4  {y4  vn}
-        M3  {y3  pbias}
+        M3  {y3  pm}
         ML2 {yl2 g2}
         ML5 {yl5 g5}
-        MQ  {q   q}
+        MQ  {pbias pbias}
     }
     set gate_taps {1 4 8}
     set cascode_taps {1 8}
@@ -552,8 +604,8 @@ proc draw_hoap_core_bias {} {
             set source $source,$index
         }
         if {$stem eq "MQ"} {
-            bias_join runs q $slot_band(drain,$index) [bias_reach $mirror left $slot_band(drain,$index) direct]
-            bias_join runs q $slot_band(drain,$index) [bias_spine $mirror $slot_band(drain,$index)]
+            bias_join runs pbias $slot_band(drain,$index) [bias_reach $mirror left $slot_band(drain,$index) direct]
+            bias_join runs pbias $slot_band(drain,$index) [bias_spine $mirror $slot_band(drain,$index)]
             continue
         }
         bias_join runs $source $slot_band(source,$index) \
@@ -590,7 +642,7 @@ proc draw_hoap_core_bias {} {
             [lindex $span 1] [expr {$slot_base($high) + $slot_height($high) - 0.005}]
         shape_rect via2 [lindex $span 0] [lindex $slot_band(mirror,$tap) 0] \
             [lindex $span 1] [lindex $slot_band(mirror,$tap) 1]
-        bias_join runs pbias $slot_band(mirror,$tap) $span
+        bias_join runs pm $slot_band(mirror,$tap) $span
     }
     bias_draw_runs runs bus extent
 
@@ -720,7 +772,7 @@ proc draw_hoap_core_bias {} {
             lappend extent($net) $y
         }
     }
-    foreach net {pcas pbias q vss_startup} {
+    foreach net {pcas pbias vss_startup} {
         lappend extent($net) [expr {$top - 0.2}]
     }
     foreach net [array names bus] {
@@ -738,7 +790,7 @@ proc draw_hoap_core_bias {} {
     bias_tap $nr_bus $pin_band
     shape_rect via2 [expr {[lindex $ibdac_bus 0] + 0.45}] [lindex $pin_band 0] [lindex $ibdac_bus 1] [lindex $pin_band 1]
     bias_stack 6.2 [expr {$nring_inner + 0.1}] 9.8 [expr {$nring_inner + 0.5}]
-    foreach net {vss_startup pcas pbias q} {
+    foreach net {vss_startup pcas pbias} {
         lassign $bus($net) b1 b2
         bias_pin $net [expr {$b1 - 0.1}] $pin_low [expr {$b2 + 0.1}] $top
         bias_tap $bus($net) $pin_band
