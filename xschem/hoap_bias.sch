@@ -126,6 +126,13 @@ keep W = 40 um, because narrower sg13_lv_nmos carry far less than W/L predicts} 
 C {sg13g2_pr/rppd.sym} 500 60 0 0 {name=RB w=1u l=188u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 30 0 0 {name=l63 lab=nr}
 C {lab_pin.sym} 500 90 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 700 60 0 0 {name=CFF model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 30 0 0 {name=lff0 lab=nr}
+C {lab_pin.sym} 700 90 0 0 {name=lff1 lab=vdd}
+T {100 fF from vdd into nr: at 1 kHz the mirror gate lags the supply through its
+capacitance to fixed nodes and both PMOS branches gain current in quadrature; the
+same jwC on R_b cancels it (S_IB at 1 kHz 0.13 to 0.07 %/V at ss, extracted core).
+Both terms scale as 1/I_B, so the cancellation holds at every corner.} 720 100 0 0 0.2 0.2 {}
 T {1/188: 48.9 kohm, the width of the R_f units; I_B 0.93 uA at 27 C, so that the
 sink's copy, which sits at a higher drain voltage than M1, gives the DAC 0.99 uA} 520 50 0 0 0.2 0.2 {}
 
