@@ -42,6 +42,8 @@ A cascode gate from a strong-inversion PMOS diode gave M3 0.15 V of drain-source
 
 The start-up pull-downs of 0.5/1 leaked 4 nA out of the mirror gate at ff, 70 C, and that leakage grows with the drain voltage, so I_B moved by 0.3 %/V. They are now 0.3/16. The sense transistor MS2 of 10/2 then leaked more than the pull-up chain supplies at ff with vn at vss, kick stayed at 46 mV and the core restarted only after 20 us. MS2 is now 10/4: 12 us at ff.
 
+On the extracted core the bias moved by 0.13 %/V at 1 kHz against 0.07 %/V at dc (tia_psrr, ss), and the row fell to 49.5 dB. The mirror gate lags the supply through its capacitance to nodes that do not follow vdd, so both PMOS branches gain a current in quadrature. Removing the extracted couplings from pcas and ibdac into nr made it worse (49.1 dB), which showed that a current injected into R_b's node cancels the error. A feed-forward cap_cmim of 100 fF from vdd into nr (CFF) now does so: hand reruns of the extracted core's tia_psrr folders with 100 fF added gave 56.5, 53.9 and 53.3 dB at tt, ss and ff. Both terms scale as 1/I_B, so the cancellation holds over the corners.
+
 The DAC's new cascode line vcd came from a unit copy whose cascode sat on vcd itself, so a supply ramp left the whole DAC reference off (8 nA of the 0.88 uA sink current, bias_startup at ss). The copy's cascode gate is now on ibdac.
 
 2 Amplifier
