@@ -282,6 +282,27 @@ With the long 0.3/16 pull-downs the stuck gate draws 2,206 nA against 19,750 nA 
 
 The first drawing of MS3 and MS4 at 0.3/16 failed M1.d in the kit's deck at four places. The generator's source and drain metal1 of a 0.3 um wide cell is 0.3 um by 0.21 um, 0.063 um² against the 0.09 um² of the rule. The bias script now lengthens that metal1 by 0.2 um outward at both ends of every cell narrower than 0.5 um. The tab that joins the Metal2 strip of such a cell to its riser is placed at the middle of the strip, because at the height used for the wider cells it would lie 0.2 um beside the upper gate bar, below the 0.21 um of M2.b.
 
+5.15 Feed-forward capacitor CFF
+-------------------------------
+
+CFF (cap_cmim, 8.2 um by 8.2 um) stands above the NMOS ring next to the nr bus at the left edge of the bias group. Its top plate comes down through one via stack onto the nr bus below the nr pin, and its bottom plate is strapped on Metal5 to the bottom plate of CPB, which is on vdd. The bottom plate covers the vss pin of the group. The group stays 95.3 um by 90.9 um and the core 62,024 um².
+
+Because CFF sets a feed-forward term of the bias, the wiring on nr was kept short. In signoff's capacitance-only extraction nr carries 93.4 fF besides CFF, against 90.3 fF on the core without it. Of the 3.1 fF, 1.6 fF goes to vss, of which about 1.1 fF is the substrate capacitance of the device's own top plate, and 1.0 fF goes to vdd in parallel with CFF. A first placement right of the vss pin, with a 10 um TopMetal1 tab across the pin, gave 94.1 fF.
+
+The first pad joined the plate through a 2 um TopMetal1 neck, which left 0.9 um notches between the 3 um pad and the plate, and the kit's deck reported TM1.b (1.64 um). The pad now runs into the plate at its full height.
+
+``signoff run signoff/core.toml -j 2`` passed DRC, LVS, extraction, the lock check and the rf_via_missing fault. core_pm gave 68.6, 71.5 and 64.9 deg at tt, ss and ff, and scripts/layout_rules.py --check found no violation (worst tie distance 11.47 um over 40 N+ areas, 36 wide-line pairs). The start-up fault patches apply unchanged. The runs below are on the extracted core. The supply sensitivities are in %/V, at dc and at 1 kHz, of I_B (S_IB) and of the DAC current (S_DAC).
+
+======================================================  =============  ========  ==============  ===============
+Run                                                     Corner         PSRR      S_IB dc / 1k    S_DAC dc / 1k
+======================================================  =============  ========  ==============  ===============
+``signoff sim signoff/hoap.toml tia_psrr``              ss_1v08_0c     54.5 dB   0.068 / 0.066   0.086 / 0.098
+``signoff sim signoff/hoap.toml tia_psrr``              tt_1v20_27c    52.4 dB   0.064 / 0.107   0.086 / 0.138
+``signoff sim signoff/hoap.toml tia_psrr``              ff_1v32_70c    53.2 dB   0.109 / 0.105   0.114 / 0.138
+======================================================  =============  ========  ==============  ===============
+
+``signoff sim signoff/hoap.toml bias_startup --corner ss_1v08_0c`` settled in 4.72 us, with I_B 0.793 uA, 21.2 nA in the start-up branch and a core supply of 10.12 uA.
+
 6 Records outside CI
 ====================
 

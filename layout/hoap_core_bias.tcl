@@ -28,6 +28,7 @@ array set bias_size {
     ML5C        {2     2}
     MS1         {0.15  60}
     CPB         {18.3  18.3}
+    CFF         {8.2   8.2}
 }
 
 # =============================================================================
@@ -762,6 +763,42 @@ proc draw_hoap_core_bias {} {
     shape_rect metal4 [expr {$vdd_x - 1.0}] [expr {$vdd_y - 0.3}] [expr {$vdd_x + 1.0}] [expr {$vdd_y + 1.0}]
     shape_rect via3   [expr {$vdd_x - 0.8}] [expr {$vdd_y - 0.2}] [expr {$vdd_x + 0.8}] [expr {$vdd_y + 0.2}]
     bias_stack        [expr {$vdd_x - 0.8}] [expr {$vdd_y - 0.2}] [expr {$vdd_x + 0.8}] [expr {$vdd_y + 0.2}]
+
+    # =========================================================================
+    # Feed-forward capacitor CFF
+    # =========================================================================
+
+    # Above the NMOS ring next to the nr bus, top plate on nr and bottom
+    # plate on vdd. Its capacitance is part of the bias design, so the top
+    # plate comes down through one stack onto the nr bus and nr gains no
+    # run beside another line. The bottom plate covers the vss pin, which
+    # only adds to the decoupling of the supply.
+    lassign $bias_size(CFF) cff_w cff_l
+    set cff_cell [expr {$cff_w + 1.2}]
+    set cff_x 3.3
+    set cff_y [expr {$nring_top + 1.0}]
+    if {$cff_x + $cff_cell > $cpb_x - 2.0} {
+        error "bias group: CFF runs into CPB"
+    }
+    box ${cff_x}um ${cff_y}um ${cff_x}um ${cff_y}um
+    magic::gencell sg13g2::cap_cmim CFF w $cff_w l $cff_l lmax 75 wmax 75
+    select clear
+
+    # Top plate: TopMetal1 pad over the nr bus. The pad runs into the plate
+    # at its full height, because a narrower neck leaves notches below TM1.b.
+    set pad_x [expr {([lindex $nr_bus 0] + [lindex $nr_bus 1]) / 2.0}]
+    set pad_y [expr {$cff_y + $cff_cell / 2.0}]
+    shape_rect metal6 [expr {$pad_x - 1.5}] [expr {$pad_y - 1.5}] [expr {$cff_x + 3.0}] [expr {$pad_y + 1.5}]
+    shape_rect via5   [expr {$pad_x - 1.0}] [expr {$pad_y - 1.0}] [expr {$pad_x + 1.0}] [expr {$pad_y + 1.0}]
+    shape_rect metal5 [expr {$pad_x - 1.2}] [expr {$pad_y - 1.2}] [expr {$pad_x + 1.2}] [expr {$pad_y + 1.2}]
+    shape_rect via4   [expr {$pad_x - 0.8}] [expr {$pad_y - 0.8}] [expr {$pad_x + 0.8}] [expr {$pad_y + 0.8}]
+    shape_rect metal4 [expr {$pad_x - 1.0}] [expr {$pad_y - 1.0}] [expr {$pad_x + 1.0}] [expr {$pad_y + 1.0}]
+    shape_rect via3   [expr {$pad_x - 0.3}] [expr {$pad_y - 0.4}] [expr {$pad_x + 0.3}] [expr {$pad_y + 0.4}]
+    shape_rect via2   [lindex $nr_bus 0] [expr {$pad_y - 0.4}] [lindex $nr_bus 1] [expr {$pad_y + 0.4}]
+
+    # bottom plate: Metal5 strap to the bottom plate of CPB, which is on vdd
+    shape_rect metal5 [expr {$cff_x + $cff_cell - 0.6}] [expr {$cff_y + 1.0}] \
+        [expr {$cpb_x + 0.6}] [expr {$cff_y + 3.4}]
 
     # =========================================================================
     # Buses and pins
