@@ -29,6 +29,7 @@ BLOCKS = {
     "pm":              "hoap_core",
     "noise":           "hoap_core",
     "psrr":            "hoap_core",
+    "psrr_held":       "hoap_core",
     "bias_settle":     "hoap_core",
     "startup_off":     "hoap_core",
     "bias_restart":    "hoap_core",
