@@ -51,6 +51,12 @@ xload  vdd 0 out vref cmp channel_loads
 
 .option method=gear reltol=1e-4
 
+* near the bias's operating point: without them the dc step's tightened
+* tolerance did not converge at tt on the extracted core
+.nodeset v(xcore.xbias.vn)=0.1 v(xcore.xbias.pm)={vdd-0.46} v(xcore.pbias)={vdd-0.46}
++ v(xcore.xbias.pcas)={vdd-0.75} v(xcore.xbias.x2)=0.35 v(xcore.xbias.x5)=0.2
++ v(xcore.xbias.g2)=0.5 v(xcore.xbias.g5)=0.4
+
 * =============================================================================
 * Trim search, dc sensitivities, then ac on vdd
 * =============================================================================
