@@ -311,20 +311,22 @@ Run                                                     Corner         PSRR     
 6.1 Crossings
 -------------
 
-``make crossings`` ran the shortest bench of each block (bias_startup, bias_restart, tia_loop, tia_ac, comp_offset with its 30 mismatch samples) and the channel at 0 and 3.5 uA of ambient at five crossings of the corners' ranges, on the extracted core. The two crossings of transistors against passives use the corners of benches/crossings.toml. The results are given in the table below, where the channel's columns are the worst of its two runs.
+``make crossings`` ran the shortest bench of each block (bias_startup, bias_restart, tia_loop, tia_ac, tia_psrr, tia_noise, comp_offset with its 30 mismatch samples) and the channel at 0 and 3.5 uA of ambient at five crossings of the corners' ranges, on the extracted core with the final bias, the DAC and the comparator as schematics (``make crossings JOBS=8``, 5 min 24 s). The two crossings of transistors against passives use the corners of benches/crossings.toml. The results are given in the table below, where the channel's columns are the worst of its two runs.
 
-============================  ======  ======  =====  =======  =======  ========  ========  ========  =====
-Crossing                      zt      bw      pm     settle   startup  restart   offset    residual  idd
-                              kohm    kHz     deg    us       nA       us        sigma mV  mV        uA
-============================  ======  ======  =====  =======  =======  ========  ========  ========  =====
-ss, 1.08 V, 70 C              550.7   13.29   70.2   5.60     17.3     3.84      2.10      16.7      19.41
-ff, 1.08 V, 70 C              450.7   19.89   65.1   0        28.6     3.59      2.81      20.8      25.35
-ff, 1.32 V, 0 C               445.3   20.14   66.9   0.78     49.7     3.63      3.25      22.3      19.49
-ss MOS, bcs passives, 1.08 V  445.3   20.15   66.7   3.53     21.2     3.54      see note  25.7      19.15
-ff MOS, wcs passives, 1.32 V  550.7   13.28   70.6   0        43.8     3.49      3.61      26.9      21.25
-============================  ======  ======  =====  =======  =======  ========  ========  ========  =====
+============================  =====  =====  ====  ======  =======  =======  =====  =====  ========  ========  =====
+Crossing                      zt     bw     pm    settle  startup  restart  psrr   noise  offset    residual  idd
+                              kohm   kHz    deg   us      nA       us       dB     pA     sigma mV  mV        uA
+============================  =====  =====  ====  ======  =======  =======  =====  =====  ========  ========  =====
+ss, 1.08 V, 70 C              550.7  13.29  70.1  9.00    17.2     2.72     52.2   0.380  2.10      18.5      20.64
+ff, 1.08 V, 70 C              450.7  19.86  65.1  3.13    26.4     25.30    52.3   0.406  2.81      22.7      29.44
+ff, 1.32 V, 0 C               445.3  20.15  66.8  0.80    49.6     1.45     57.4   0.346  3.25      20.9      19.90
+ss MOS, bcs passives, 1.08 V  445.3  20.15  66.6  4.38    21.2     2.34     55.0   0.359  see note  21.3      19.95
+ff MOS, wcs passives, 1.32 V  550.7  13.26  70.9  1.57    41.1     14.90    50.3   0.360  3.61      21.7      24.85
+============================  =====  =====  ====  ======  =======  =======  =====  =====  ========  ========  =====
 
-Every row is met at every crossing, with one failure of the bench. At ss transistors with bcs passives, mismatch sample 8 of comp_offset stopped with "Timestep too small" at a clock edge, with clk named as the node in trouble, which is the failure of section 3.2 at another sample. The other 29 samples give a sigma of 1.98 mV. The case is listed here and not mended, because the same failure moved between samples under every change tried in section 3.2. The same crossings had been run once on the schematic before the core was drawn, with the same verdicts and the same failing sample.
+One row is missed. At ff, 1.08 V, 70 C the core takes 25.3 us to leave its zero-current state against the 20 us of bias_restart. There the pull-up chain gives least current while the sense transistor MS2 (10/4), with vn at vss, leaks most, so kick stays near vss and only the leakage of the 0.3/16 pull-downs moves the mirror; at the corner ff_1v32_70c the same restart takes 14.7 us. A 10/8 sense transistor restarted within 2.3 us at ff in a schematic run (section 1.5) but raised kick in steady state, and with it the supply-dependent leakage of the pull-downs. The case is listed here and not mended in this stage; the supply ramp starts the core within 3.1 us at the same crossing.
+
+At ss transistors with bcs passives, mismatch sample 8 of comp_offset stopped with "Timestep too small" at a clock edge and finished when run again with the 1 ns maximum step (offset -1.80 mV, one rerun). signoff counts the run as failed because the first stop stays in its log, so the row gives no figure there; the 30 offsets in the run logs give a sigma of 1.96 mV.
 
 6.2 Mismatch over 300 samples
 -----------------------------
