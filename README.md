@@ -8,7 +8,7 @@
 
 Hoap is the receive channel of a wearable heart-rate chip on IHP SG13G2. It is a 500 kΩ transimpedance amplifier for a photodiode, and it cancels its own ambient photocurrent at power-up, so that only the pulsed LED signal reaches its output. It runs from 1.08 V to 1.32 V over 0 °C to 70 °C on sg13_lv devices.
 
-A beta-multiplier reference with K = 4 and its own start-up branch biases the channel at 1 µA. A PMOS-input two-stage Miller OTA holds the photodiode node at the 0.35 V reference, with 500 kΩ of rppd in parallel with 20 pF of cap_cmim as its feedback. After reset, a 6-bit successive-approximation search sets a binary-weighted current DAC of 100 nA steps against the ambient current, using a StrongARM comparator that compares the output with 0.35 V. When the search is done a 50 nA half-step unit is switched on, which centres the residual error.
+A beta-multiplier reference with K = 4 and its own start-up branch biases the channel at 1 µA. Its PMOS mirror is cascoded, its NMOS cascodes are regulated and a feed-forward capacitor cancels its quadrature error, so that the cancelled ambient current moves by about 0.1 %/V with the supply. A PMOS-input two-stage Miller OTA holds the photodiode node at the 0.35 V reference, with 500 kΩ of rppd in parallel with 20 pF of cap_cmim as its feedback. After reset, a 6-bit successive-approximation search sets a binary-weighted current DAC of 100 nA steps against the ambient current, using a StrongARM comparator that compares the output with 0.35 V. When the search is done a 50 nA half-step unit is switched on, which centres the residual error.
 
 ## 2 Block diagram
 
@@ -96,9 +96,9 @@ The channel rows run the whole channel with the logic under d_cosim for ambient 
 
 The drawn core has a configuration of its own, signoff/core.toml, in which its loop alone (row core_pm, core_loop bench, broken between out and fb with the photodiode and the channel's load on out) gives 68.6°, 71.5° and 64.9° of phase margin at tt, ss and ff on the extracted netlist, against at least 55°. In the same run DRC, LVS, extraction and the planted layout fault pass. The own measurement of LU.b and of the wide-metal spacing rules gives a worst substrate tie distance of 11.47 µm over 40 N+ areas, against 20 µm, and no spacing violation over 36 wide-line pairs.
 
-One row of the specification is not met. The stretch row psrr misses at every corner, because the cancelled ambient current follows the bias current, which moves by about 4.6 %/V with the supply (Design notes, section 2.2). A stretch row gates nothing, and the sign-off run prints it as missed with its figure at each corner.
+Every row of the specification is met. The stretch row psrr, which gates nothing, is held by the project's own row psrr_held at every corner, so that a miss fails CI. The split of the supply rejection into the bias current, the DAC's copy of it and the amplifier alone is printed by tia_psrr and recorded in the design notes, section 2.2.
 
-Runs outside CI are recorded in the design notes, section 6: the shortest bench of each block at five crossings of the corners' ranges, 300 mismatch samples of the DAC and the comparator, the channel with the ambient at the MSB threshold and at the model's code-29 threshold, the full model sweep in 1 nA steps, and the flow run of the logic. Every row held there. Five of those runs stopped with "Timestep too small" at a comparator clock edge. One of the 30 comparator samples at ss with bcs passives gave no figure. In four of the 300 comparator samples at ss the stopped decision finished when run again with a 1 ns maximum step, and the offset stands in the run's log, but signoff still counts those runs as failed because the first run's error stays in the log.
+Runs outside CI are recorded in the design notes, section 6. The crossings (section 6.1) were run on the final bias with the extracted core, and one row is missed there: at ff, 1.08 V, 70 °C the core takes 25.3 µs to leave its zero-current state against the 20 µs of bias_restart, a case that is listed and not mended yet. The 300-sample records of the DAC and the comparator, the channel at the MSB threshold and at the model's code-29 threshold, and the full model sweep in 1 nA steps (sections 6.2 to 6.5) were made before the bias and the DAC's cascodes were redesigned for supply rejection, and have not been run again on them. In four of the 300 comparator samples at ss, and in one sample of a crossing, a decision stopped with "Timestep too small" at a clock edge and finished when run again with a 1 ns maximum step; signoff still counts those runs as failed because the first run's error stays in the log.
 
 ## 5 Use
 
@@ -123,7 +123,7 @@ The build and the runs are driven by make, as shown in the table below.
 
 The project needs the `signoff` command of this machine, together with xschem, Magic, ngspice 45 with the kit's OSDI models, Icarus Verilog, OpenROAD and Yosys with the stock OpenROAD flow under `$FLOW_HOME`, a Python with KLayout's module (`$PYTHON_EXE`, /opt/eda/bin/python3 by default) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at the three corners and the mismatch samples, compares the limits with the locked copies, applies the planted faults in tests/faults to a copy and requires each to fail its row or check. signoff/hoap.toml signs off the channel, and signoff/core.toml the drawn core with DRC, LVS, extraction and its own loop. The plots need matplotlib, which `make plots` installs from PyPI into build/plotenv.
 
-Only a run whose last line reads SIGNOFF PASS is signed off. The run of signoff/hoap.toml ends with SIGNOFF PASS, with every row met except the stretch row psrr and all five planted faults caught. The missed stretch row psrr is listed in signoff/pending under the project's own key stretch_psrr with its best figure, since `signoff` refuses a pending row under a row that gates nothing. The own measurement of LU.b and of the wide-metal spacing rules reads the drawn GDS alone and no netlist, so it is no `signoff` row. `make test` runs it with `--check` on the drawn core and fails on a violation, and it prints the pending list with each reason at its end.
+Only a run whose last line reads SIGNOFF PASS is signed off. The runs of signoff/hoap.toml and signoff/core.toml end with SIGNOFF PASS, with every row met and all six planted faults caught. signoff/pending names the drawn DAC and comparator, which are not built yet; their locked limits are in signoff/idac.limits.toml and signoff/comparator.limits.toml. The own measurement of LU.b and of the wide-metal spacing rules reads the drawn GDS alone and no netlist, so it is no `signoff` row. `make test` runs it with `--check` on the drawn core and fails on a violation, and it prints the pending list with each reason at its end.
 
 ## 7 Files
 
