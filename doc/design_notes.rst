@@ -59,7 +59,7 @@ With a 40/2 PMOS input pair the OTA's flicker noise took most of the noise margi
 
 The stretch row asks for 50 dB at 1 kHz. The first channel gave about 20 dB, because the DAC current follows I_B and I_B moved by about 4.6 %/V with the supply. Three attempts on that design are kept as a record: L = 8 um in the PMOS mirror took the row from 16.4 dB to 20.2 dB, L = 4 um in the NMOS pair to 20.7 dB, and L = 8 um cascodes (not kept, for four times their area) to 22.9 dB.
 
-The reference was then redesigned (section 1.5), and tia_psrr now prints the split of the architecture's budget: S_IB of the current that the core sinks from the DAC and S_DAC of the DAC's output, both from a 20 mV dc step of vdd about the corner's supply, the same two at 1 kHz from the ac run, and the amplifier alone at code 0 with the half-step unit off and no ambient. Each attempt below is a tia_psrr run on the schematics with their estimated wire loads (``signoff sim`` on a configuration that lists no layout for hoap_core).
+The reference was then redesigned (section 1.5), and tia_psrr now prints the split of the architecture's budget: S_IB of the current that the core sinks from the DAC and S_DAC of the DAC's output, both from a 20 mV dc step of vdd about the corner's supply, the same two at 1 kHz from the ac run, and the amplifier alone at code 0 with the half-step unit off and no ambient. Attempts 4 to 7 below are tia_psrr runs on the schematics with their estimated wire loads (``signoff sim`` on a configuration that lists no layout for hoap_core); the last two lines are on the extracted core, attempt 8 from the whole CI run of section 7.1.
 
 ================================================================  =========  =========  =========
 Attempt                                                           tt (dB)    ss (dB)    ff (dB)
@@ -68,21 +68,23 @@ Attempt                                                           tt (dB)    ss 
 5: DAC cascodes on a line of their own, narrow NMOS cascodes      47.6       45.2       43.7
 6: OTA on a replica of the mirror, 0.3/16 start-up pull-downs     53.2       50.6       53.0
 7: currents trimmed for the supply budget, DAC cascodes 2u/2u     53.9       51.2       52.7
+7 on the extracted core                                           52.4       49.5       52.3
+8: feed-forward capacitor on R_b's node, extracted core           56.7       54.5       53.2
 ================================================================  =========  =========  =========
 
 Between attempts 4 and 7 the dc sensitivities were already near their final values, and the 1 kHz figure was set by capacitance from nodes that follow vdd into nodes that do not. The OTA's second stage (112/8) hung its gate-drain capacitance on the mirror gate, whose 55 kohm diode impedance let it lag the supply, and the lag moved both PMOS currents by 0.12 %/V at 1 kHz. An ideal buffer in that line (a test only) gave 2.4 dB, and the OTA now copies the replica MQ instead. The DAC cascodes' gate overlap and drain junction fed pd through the output switches, 0.05 %/V at 8 um width. The leakage of the start-up pull-downs at ff is in section 1.5.
 
-The split of attempt 7 on the schematics is given below, in %/V. The budgets of the architecture's section 8 are 0.05 %/V for S_IB and 0.03 %/V for the copy (S_DAC minus S_IB).
+The split of attempt 8 in the CI run of section 7.1 (extracted core, DAC and comparator as schematics) is given below, in %/V. The budgets of the architecture's section 8 are 0.05 %/V for S_IB and 0.03 %/V for the copy (S_DAC minus S_IB).
 
 ==========  =====  =============  ============  =========  ============  =============  ==========
 Corner      Code   S_IB dc        S_DAC dc      copy dc    S_IB 1 kHz    S_DAC 1 kHz    amp alone
 ==========  =====  =============  ============  =========  ============  =============  ==========
-tt          35     0.067          0.055         \-0.012    0.089         0.117          82.1 dB
-ss          43     0.066          0.069         0.003      0.098         0.144          80.8 dB
-ff          21     0.111          0.143         0.033      0.113         0.149          78.0 dB
+tt          36     0.065          0.085         0.021      0.064         0.084          80.8 dB
+ss          44     0.068          0.084         0.016      0.066         0.098          79.6 dB
+ff          24     0.109          0.125         0.016      0.105         0.138          77.7 dB
 ==========  =====  =============  ============  =========  ============  =============  ==========
 
-S_IB misses its 0.05 %/V budget at every corner and the copy misses 0.03 %/V at ff, while the whole reaches 50 dB because the amplifier alone has 16 dB more than its budget. What remains in S_IB is the regulated cascodes' limited loop gain (NMOS boosters of about 50) and the drift of the cascode gate (section 1.5), which leaves M3C with 0.1 V of drain-source voltage at ff. ``make headroom`` prints every bias and DAC device's margin above the model's V_DSAT at ss, 1.08 V, 0 C; the smallest is 58 mV (M1), with the self-cascode that feeds vcd judged as one pair.
+S_IB misses its 0.05 %/V budget at every corner, by 30 % at tt and ss and by a factor of two at ff, and the copy keeps within 0.03 %/V. The whole reaches 53.2 dB at worst because the amplifier alone has about 16 dB more than its budget of 62 dB. What remains in S_IB is the regulated cascodes' limited loop gain (NMOS boosters of about 50) and the drift of the cascode gate (section 1.5), which leaves M3C with 0.1 V of drain-source voltage at ff. ``make headroom`` prints every bias and DAC device's margin above the model's V_DSAT at ss, 1.08 V, 0 C; the smallest is 58 mV (M1), with the self-cascode that feeds vcd judged as one pair.
 
 3 Comparator
 ============
