@@ -98,27 +98,27 @@ supply ramp             10 µs               rst_n released 2 µs after its end
 5 Electrical characteristics
 ============================
 
-The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, on the sources as committed here. Every bench that holds hoap_core simulates its extracted netlist, with the DAC, the comparator and the kit buffers as schematics. dac_dnl and comp_offset judge the schematics of the DAC and the comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 8). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The three model rows come from model_cal and model_sweep rerun alone at each corner (``signoff sim signoff/hoap.toml model_cal --corner ... --at iamb=2.35e-6`` and ``model_sweep --corner ...``) after the comparator's trip point in the channel became the model's V_OS (section 8). The limits are the specification's.
+The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, in the CI run of a fresh clone of the sources as committed here (design notes, section 7.1). Every bench that holds hoap_core simulates its extracted netlist, with the DAC, the comparator and the kit buffers as schematics. dac_dnl and comp_offset judge the schematics of the DAC and the comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 8). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The limits are the specification's.
 
 =================================  ========  ========  ========  ===============  ==============
 Parameter                          Min       Typ       Max       Limit            Source
 =================================  ========  ========  ========  ===============  ==============
 transimpedance at 100 Hz, kΩ       450.7     496.7     544.0     375 to 625       extracted core
-−3 dB bandwidth, kHz               13.45     16.23     19.88     ≥ 10             extracted core
-loop phase margin, °               65.0      68.9      71.9      ≥ 55             extracted core
-input noise at 1 kHz, pA/√Hz       0.316     0.349     0.413     ≤ 0.5            extracted core
-PSRR at 1 kHz, dB (stretch)        16.7      21.2      21.2      ≥ 50             extracted core
-bias settling after ramp, µs       0         2.29      3.94      ≤ 20             extracted core
-start-up branch current, nA        21.2      31.6      43.7      ≤ 100            extracted core
-bias restart from zero, µs         3.49      3.76      3.91      ≤ 20 (own row)   extracted core
+−3 dB bandwidth, kHz               13.46     16.23     19.86     ≥ 10             extracted core
+loop phase margin, °               65.1      68.8      71.7      ≥ 55             extracted core
+input noise at 1 kHz, pA/√Hz       0.313     0.345     0.406     ≤ 0.5            extracted core
+PSRR at 1 kHz, dB                  53.2      56.7      56.7      ≥ 50 (stretch)   extracted core
+bias settling after ramp, µs       1.48      2.87      4.72      ≤ 20             extracted core
+start-up branch current, nA        21.2      31.5      41.0      ≤ 100            extracted core
+bias restart from zero, µs         2.41      2.41      14.72     ≤ 20 (own row)   extracted core
 calibration done, µs               650.0     650.0     650.0     ≤ 1000           extracted core
-output error after trim, mV        1.9       23.8      24.4      ≤ 100            extracted core
+output error after trim, mV        2.9       25.4      25.4      ≤ 100            extracted core
 pulse transimpedance, kΩ           450.7     496.8     544.0     375 to 625       extracted core
-supply current, µA                           18.98               ≤ 50             extracted core
-DAC DNL, 30 samples, LSB                               0.0818    ≤ 0.5            schematic
+supply current, µA                           19.69               ≤ 50             extracted core
+DAC DNL, 30 samples, LSB                               0.0957    ≤ 0.5            schematic
 comparator offset sigma, mV                            1.95      ≤ 10             schematic
 model code against transistors     0         0         0         ≤ 1 LSB          model
-model residual, 10 nA sweep, mV    25.9      31.0      39.8      ≤ 100 (own row)  model
+model residual, 10 nA sweep, mV    25.3      30.4      41.2      ≤ 100 (own row)  model
 codes never returned               0         0         0         0 (own row)      model
 =================================  ========  ========  ========  ===============  ==============
 
@@ -247,9 +247,9 @@ hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generator
 11 Not met and not built
 ========================
 
-PSRR misses its stretch row at every corner, with 16.7 dB to 21.2 dB against 50 dB. The cancelled ambient current follows I_B, which moves by about 4.6 %/V with the supply, and three recorded attempts did not close the gap (design notes, section 2.2). A stretch row gates nothing.
+Every row of the specification is met. At the crossing of ff transistors with 1.08 V and 70 °C, run outside CI, the core takes 25.3 µs to leave its zero-current state against the 20 µs of bias_restart (design notes, section 6.1); the case is listed and not mended yet. The bias current moves by 0.065 to 0.11 %/V with the supply against the plan's budget of 0.05 %/V, which the amplifier's own rejection covers (design notes, section 2.2).
 
-The four rows of the own layout rule measurement in signoff/core.toml stay open, because the sign-off command refuses the figures of a command bench that reads no netlist, and this one reads the drawn GDS alone. ``make test`` runs the same measurement with ``--check`` in their place.
+The own measurement of LU.b and of the wide-metal spacing rules reads the drawn GDS alone, so it is no sign-off row. ``make test`` runs it with ``--check`` on the drawn core and fails on a violation.
 
 Some transient runs of the comparator stop with "Timestep too small" at a clock edge, in five mismatch samples run outside CI (design notes, sections 3.2 and 6). The offset bench runs such a decision once more with a 1 ns maximum step, but signoff still counts the sample as a failed run. Every run in CI finishes without a rerun.
 
