@@ -16,10 +16,10 @@ The design rests on ratio tracking. A beta multiplier with K = 4 sets the bias c
 ================================  ========  ==========  ===========
 Corner                            R_f, kΩ   step, nA    step at out
 ================================  ========  ==========  ===========
-tt, 1.20 V, 27 °C                 496.75    99.16       49.3 mV
-ss, 1.08 V, 0 °C, wcs passives    544.04    80.91       44.0 mV
+tt, 1.20 V, 27 °C                 496.74    95.72       47.5 mV
+ss, 1.08 V, 0 °C, wcs passives    544.03    79.00       43.0 mV
 ss, 1.08 V, 0 °C, bcs passives    445.27    99.80       44.4 mV
-ff, 1.32 V, 70 °C, bcs passives   450.69    137.23      61.9 mV
+ff, 1.32 V, 70 °C, bcs passives   450.70    142.95      64.4 mV
 ff, 1.32 V, 70 °C, wcs passives   550.67    113.82      62.7 mV
 ================================  ========  ==========  ===========
 

@@ -426,7 +426,7 @@ The model_sweep bench also ran at the two crossings of transistors against passi
 7 Run time
 ==========
 
-The CPU time of one run of the channel bench at 3.5 uA of ambient current is given in the table below. Each figure is the user time of one single-threaded ngspice process, with Icarus inside it under d_cosim, rerun outside the sign-off run from the run folder that the CI run of section 7.1 wrote at that corner, with the three corners running at once on this 8-core machine. The first column is from the schematic with estimated wire loads, the second from the extracted core. A sign-off run starts one such run for each of four ambient currents at each corner, in parallel on the cores.
+The CPU time of one run of the channel bench at 3.5 uA of ambient current is given in the table below. Each figure is the user time of one single-threaded ngspice process, with Icarus inside it under d_cosim, rerun outside the sign-off run from the run folder that an earlier CI run wrote at that corner, before the supply-rejection redesign of the bias, with the three corners running at once on this 8-core machine. The first column is from the schematic with estimated wire loads, the second from the extracted core. A sign-off run starts one such run for each of four ambient currents at each corner, in parallel on the cores.
 
 =========  ======================  ===========================
 Corner     Schematic, CPU time, s  Extracted core, CPU time, s
@@ -439,4 +439,4 @@ ff         25.0                    33.8
 7.1 Whole CI run
 ----------------
 
-``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 13 min 37 s of wall time and 2675 s of user time on 8 cores, and ended with SIGNOFF PASS for signoff/hoap.toml and SIGNOFF OPEN for signoff/core.toml, whose four own rule rows stay on the pending list. Of this, the planted faults of signoff/hoap.toml took 526 s and its rows 264 s. Within the rows, one model_cal run took 104 s to 111 s of wall time a corner (block simulations, the transistor channel and the model), one model_sweep run 62 s to 70 s, and the flow script 91 s. Its figures equal those of the run of ``make test`` in the working tree from which the datasheet and the README's table were written.
+``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 14 min 12 s of wall time on 8 cores (852 s between start and end, user time not recorded), and ended with SIGNOFF PASS for signoff/hoap.toml and for signoff/core.toml. Of this, the planted faults of signoff/hoap.toml took 471 s and its rows 352 s. A first run of the same kind, 14 min long, had ended in SIGNOFF FAIL, because the dc step of tia_psrr did not converge at tt on the extracted core; the nodesets in tia_psrr mend it. The datasheet's electrical characteristics and the README's table come from the passing run.
