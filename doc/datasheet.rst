@@ -183,19 +183,19 @@ The stage is solved with a fixed 100 ns step by the exact update of a first-orde
 ===============  ==========  ==========  ==========
 Parameter        tt          ss          ff
 ===============  ==========  ==========  ==========
-I_B              0.9996 µA   0.8123 µA   1.3989 µA
-DAC step         99.16 nA    80.91 nA    137.23 nA
-I_half           0.492 LSB   0.492 LSB   0.491 LSB
-R_f              496.75 kΩ   544.04 kΩ   450.69 kΩ
-C_f              19.75 pF    21.75 pF    17.77 pF
-C_in             10.93 pF    11.18 pF    11.10 pF
+I_B              0.9649 µA   0.7930 µA   1.4569 µA
+DAC step         95.72 nA    79.00 nA    142.95 nA
+I_half           0.490 LSB   0.490 LSB   0.488 LSB
+R_f              496.74 kΩ   544.03 kΩ   450.70 kΩ
+C_f              19.74 pF    21.74 pF    17.78 pF
+C_in             10.97 pF    11.18 pF    11.14 pF
 V_G              349.98 mV   350.00 mV   349.97 mV
-out_low          7.1 mV      5.8 mV      10.8 mV
-out_high         1.170 V     1.050 V     1.292 V
-pd_low           −0.488 V    −0.578 V    −0.289 V
-pd_high          1.147 V     1.034 V     1.262 V
+out_low          6.9 mV      5.6 mV      11.5 mV
+out_high         1.169 V     1.048 V     1.294 V
+pd_low           −0.489 V    −0.578 V    −0.287 V
+pd_high          1.145 V     1.032 V     1.262 V
 I_dark           1.000 nA    0.154 nA    19.70 nA
-V_OS             6.148 mV    3.352 mV    8.351 mV
+V_OS             6.195 mV    3.461 mV    8.211 mV
 ===============  ==========  ==========  ==========
 
 C_f is the value that gives the model the channel's own bandwidth, and it lies within 1.3 % of the drawn 20 pF at tt. V_OS is the comparator's trip point in out − vref, taken 10 ns before the clock edge with the comparator wired in hoap_afe as in the channel, on the extracted core. It holds the kickback offset, which arises because out is held by the OTA and 2 pF while vref sits behind the bench's 1 kΩ. The static offset of comp_offset, with 1 kΩ on both inputs, is 0.000, −0.002 and 0.305 mV, and the corners carry no mismatch.
@@ -205,14 +205,14 @@ The model_cal bench runs the block simulations, the transistor channel with the 
 =========  ===================  =====  ==========
 Corner     Transistor channel   Model  code_error
 =========  ===================  =====  ==========
-tt         23                   23     0
-ss         28                   28     0
-ff         17                   17     0
+tt         24                   24     0
+ss         29                   29     0
+ff         16                   16     0
 =========  ===================  =====  ==========
 
-At ss, 2.35 µA lies 2.6 nA (0.032 LSB) below the model's threshold of code 29 at 2.3526 µA. The transistor channel returns 28 at 2.352 µA and 29 at 2.353 µA, and at tt and ff it brackets the model's nearest thresholds (2.3909 µA and 2.3320 µA) within 4 nA. With the static offset as V_OS the model's threshold at ss lay 6 nA below the channel's (design notes, section 6.4).
+The thresholds of design notes section 6.4, where at ss the channel and the model changed from code 28 to 29 within 1 nA of each other, were found before the bias was redesigned for supply rejection and have not been searched again on it.
 
-The model_sweep bench runs the model over 0 to 3.5 µA in 10 nA steps at each corner in CI and prints the worst residual and the codes that the search never returns. ``make sweep`` runs the same in 1 nA steps, 3501 calibrations a corner, shown below. The worst residual is 31.2 mV at tt, 27.0 mV at ss and 39.8 mV at ff, and every code from 0 to the one returned at 3.5 µA (35, 43 and 25) is returned.
+The model_sweep bench runs the model over 0 to 3.5 µA in 10 nA steps at each corner in CI and prints the worst residual and the codes that the search never returns. ``make sweep`` runs the same in 1 nA steps, 3501 calibrations a corner, shown below from a run before the bias was redesigned for supply rejection. The worst residual there was 31.2 mV at tt, 27.0 mV at ss and 39.8 mV at ff, and every code from 0 to the one returned at 3.5 µA (35, 43 and 25) was returned. In the CI run on the final bias the 10 nA sweep gives 30.4, 25.3 and 41.2 mV with no code missing.
 
 .. figure:: plots/model_residual.png
 
