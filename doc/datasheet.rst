@@ -11,19 +11,19 @@ Hoap receive channel
 
 Hoap is the receive channel of a wearable heart-rate chip on IHP SG13G2. A 500 kΩ transimpedance amplifier holds the photodiode at a 0.35 V virtual ground, and at power-up a 6-bit current DAC, set by a successive-approximation search, cancels the ambient photocurrent. The output then rests within half a DAC step of 0.35 V, and the swing above it is left for the pulsatile LED signal. The channel runs from 1.08 V to 1.32 V over 0 °C to 70 °C on sg13_lv devices, the kit's rppd resistors and its cap_cmim capacitors.
 
-The design rests on ratio tracking. A beta multiplier with K = 4 sets the bias current to about 1.16·U_T·ln K / R_b, and the DAC step is a tenth of it. R_b is an rppd unit of the same width and orientation as the units of R_f, drawn in the same array, so the output step I_LSB·R_f does not move with the sheet resistance of rppd. It grows with absolute temperature only, together with the bias current. The table below gives the output step at the corners and at the two crossings in which the passives run against the transistors, from the block simulations of the model (section 8), with the extracted core and the DAC as a schematic.
+The design rests on ratio tracking. A beta multiplier with K = 4 sets the bias current to about 1.16·U_T·ln K / R_b, and the DAC step is a tenth of it. R_b is an rppd unit of the same width and orientation as the units of R_f, drawn in the same array, so the output step I_LSB·R_f does not move with the sheet resistance of rppd. It grows with absolute temperature only, together with the bias current. The table below gives the output step at the corners and at the two crossings in which the passives run against the transistors, from the block simulations of the model (section 8), with the extracted core and the DAC as a schematic: the corners from the CI run, the crossings from model_cal run alone there (``signoff sim benches/crossings.toml model_cal --corner ... --at iamb=2.35e-6``).
 
 ================================  ========  ==========  ===========
 Corner                            R_f, kΩ   step, nA    step at out
 ================================  ========  ==========  ===========
 tt, 1.20 V, 27 °C                 496.74    95.72       47.5 mV
 ss, 1.08 V, 0 °C, wcs passives    544.03    79.00       43.0 mV
-ss, 1.08 V, 0 °C, bcs passives    445.27    99.80       44.4 mV
+ss, 1.08 V, 0 °C, bcs passives    445.26    97.95       43.6 mV
 ff, 1.32 V, 70 °C, bcs passives   450.70    142.95      64.4 mV
-ff, 1.32 V, 70 °C, wcs passives   550.67    113.82      62.7 mV
+ff, 1.32 V, 70 °C, wcs passives   550.69    120.44      66.3 mV
 ================================  ========  ==========  ===========
 
-R_f moves by 18 % between the passive corners, while the output step moves by 1 %. The half-step unit, switched on by done after the search, then centres the residual, so the trimmed output lies within about half a step of 0.35 V, 32 mV at the hot corner in the model.
+R_f moves by 18 % between the passive corners, while the output step moves by 1 % to 3 %. The half-step unit, switched on by done after the search, then centres the residual, so the trimmed output lies within about half a step of 0.35 V, 41 mV at the hot corner in the model's 10 nA sweep.
 
 2 Block diagram
 ===============
