@@ -310,6 +310,8 @@ Run                                                     Corner         PSRR     
 6 Records outside CI
 ====================
 
+The crossings of section 6.1 were run on the final bias and the drawn core. Sections 6.2 to 6.5 record runs made before the bias and the DAC's cascodes were redesigned for supply rejection (section 1.5), and have not been run again since; the DAC's source devices, the comparator and the logic are unchanged.
+
 6.1 Crossings
 -------------
 
