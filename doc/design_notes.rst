@@ -84,7 +84,7 @@ ss          44     0.068          0.084         0.016      0.066         0.098  
 ff          24     0.109          0.125         0.016      0.105         0.138          77.7 dB
 ==========  =====  =============  ============  =========  ============  =============  ==========
 
-S_IB misses its 0.05 %/V budget at every corner, by 30 % at tt and ss and by a factor of two at ff, and the copy keeps within 0.03 %/V. The whole reaches 53.2 dB at worst because the amplifier alone has about 16 dB more than its budget of 62 dB. What remains in S_IB is the regulated cascodes' limited loop gain (NMOS boosters of about 50) and the drift of the cascode gate (section 1.5), which leaves M3C with 0.1 V of drain-source voltage at ff. ``make headroom`` prints every bias and DAC device's margin above the model's V_DSAT at ss, 1.08 V, 0 C; the smallest is 58 mV (M1), with the self-cascode that feeds vcd judged as one pair.
+S_IB misses its 0.05 %/V budget at every corner, by 30 % at tt and ss and by a factor of two at ff, and the copy keeps within 0.03 %/V. The whole reaches 53.2 dB at worst because the amplifier alone has about 16 dB more than its budget of 62 dB. What remains in S_IB is the regulated cascodes' limited loop gain (a one-transistor NMOS booster gains little more than an NMOS cascode) and the drift of the cascode gate (section 1.5), which leaves M3C with 0.1 V of drain-source voltage at ff. ``make headroom`` prints every bias and DAC device's margin above the model's V_DSAT at ss, 1.08 V, 0 C; the smallest is 58 mV (M1), with the self-cascode that feeds vcd judged as one pair.
 
 3 Comparator
 ============

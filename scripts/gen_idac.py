@@ -48,8 +48,8 @@ NOTES = [
     "Steering switches: W/L = 0.5u/0.13u PMOS per unit, gate at 0 V when on. A low bit steers its units to vss,",
     "so the supply current does not change with code. Two kit inverters per bit give d_n (output switches) and d_p (dump switches).",
     "Wire loads (cparasitic): idac bus 50 fF, gate and cascode lines 40 fF each, drive lines 10 fF + 1.5 fF per unit.",
-    "The gate line runs over a vdd shield, so its load goes to vdd: at 1 kHz every 10 fF from it to vss would move",
-    "the DAC current by 0.007 %/V of supply.",
+    "The gate line's load is taken to vdd, so the drawn DAC must route it over a vdd shield: at 1 kHz every 10 fF",
+    "from it to vss would move the DAC current by 0.007 %/V of supply.",
 ]
 
 # =============================================================================

@@ -38,9 +38,9 @@ xbufcmp  cmp     cmp_latch vdd vss sg13g2_buf_1
 * Estimated wire loads
 * =============================================================================
 
-* The DAC's gate line ibdac follows vdd and runs between the blocks over a vdd
-* shield, so its load goes to vdd: at 1 kHz every 10 fF from it to vss would
-* move the DAC current by 0.007 %/V of supply.
+* The DAC's gate line ibdac follows vdd, so its load is taken to vdd and the
+* drawn channel must route it between the blocks over a vdd shield: at 1 kHz
+* every 10 fF from it to vss would move the DAC current by 0.007 %/V of supply.
 
 xwire_out   out       vss cparasitic C=80f
 xwire_ibdac ibdac     vdd cparasitic C=50f

@@ -186,7 +186,7 @@ C {lab_pin.sym} 1320 230 0 0 {name=l93 lab=yl5}
 C {lab_pin.sym} 1280 260 0 0 {name=l94 lab=pcas}
 C {lab_pin.sym} 1320 290 0 0 {name=l95 lab=g5}
 C {lab_pin.sym} 1320 260 0 0 {name=l96 lab=vdd}
-T {1/14 of M3 and M3C: 80 nA, the booster loop still gains about 50 at 1 kHz} 1340 300 0 0 0.2 0.2 {}
+T {1/14 of M3 and M3C: 80 nA, at which MB5 (2/8) holds x5 at 0.24 V at ss} 1340 300 0 0 0.2 0.2 {}
 
 T {Start-up} 1600 -460 0 0 0.3 0.3 {layer=4}
 T {MS2, MS3 and MS4 return to vss_startup, a pin of its own that hoap_afe joins to vss,
