@@ -44,7 +44,7 @@ The start-up pull-downs of 0.5/1 leaked 4 nA out of the mirror gate at ff, 70 C,
 
 On the extracted core the bias moved by 0.13 %/V at 1 kHz against 0.07 %/V at dc (tia_psrr, ss), and the row fell to 49.5 dB. The mirror gate lags the supply through its capacitance to nodes that do not follow vdd, so both PMOS branches gain a current in quadrature. Removing the extracted couplings from pcas and ibdac into nr made it worse (49.1 dB), which showed that a current injected into R_b's node cancels the error. A feed-forward cap_cmim of 100 fF from vdd into nr (CFF) now does so: hand reruns of the extracted core's tia_psrr folders with 100 fF added gave 56.5, 53.9 and 53.3 dB at tt, ss and ff. Both terms scale as 1/I_B, so the cancellation holds over the corners.
 
-The first complete version drew 2.7 uA more supply current than the earlier channel (channel, tt, 3.5 uA, schematic), against a budget of 1.5 uA: the replica MQ with its sink, the boosters, the DAC's vcd line, an OTA that copied MQ's 7 % higher current, and a DAC step 7 % above 100 nA, which all 63 steered units carry. R_b went from 175 um to 188 um, so that the sink gives the DAC 0.99 uA and the OTA its earlier current, and R_x was lengthened with it (five segments of 166 um). The channel then drew 0.41 uA more on the schematic, and 0.71 uA more on the extracted core in CI. Halving the load of MB2 as well left the operating point at tt without convergence in every bench that starts from one, so ML2 stays at I_B/4, and a vcd line at half current came up 30 us after the ramp at ss, so it stays at the unit current.
+The first complete version drew 2.7 uA more supply current than the earlier channel (channel, tt, 3.5 uA, schematic), against a budget of 1.5 uA: the replica MQ with its sink, the boosters, the DAC's vcd line, an OTA that copied MQ's 7 % higher current, and a DAC step 7 % above 100 nA, which all 63 steered units carry. R_b went from 175 um to 188 um, so that the sink gives the DAC 0.99 uA and the OTA its earlier current, and R_x was lengthened with it (five segments of 166 um). Halving the load of MB2 as well left the operating point at tt without convergence in every bench that starts from one, so ML2 stays at I_B/4, and a vcd line at half current came up 30 us after the ramp at ss, so it stays at the unit current. The final channel draws 0.95 uA more than the earlier one on the schematic (19.29 to 20.24 uA) and 0.71 uA more on the extracted core in CI (18.98 to 19.69 uA).
 
 The DAC's new cascode line vcd came from a unit copy whose cascode sat on vcd itself, so a supply ramp left the whole DAC reference off (8 nA of the 0.88 uA sink current, bias_startup at ss). The copy's cascode gate is now on ibdac.
 
