@@ -443,4 +443,4 @@ ff         25.0                    33.8
 7.1 Whole CI run
 ----------------
 
-``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 14 min 12 s of wall time on 8 cores (852 s between start and end, user time not recorded), and ended with SIGNOFF PASS for signoff/hoap.toml and for signoff/core.toml. Of this, the planted faults of signoff/hoap.toml took 471 s and its rows 352 s. A first run of the same kind, 14 min long, had ended in SIGNOFF FAIL, because the dc step of tia_psrr did not converge at tt on the extracted core; the nodesets in tia_psrr mend it. The datasheet's electrical characteristics and the README's table come from the passing run.
+``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 14 min 12 s of wall time on 8 cores (852 s between start and end, user time not recorded), and ended with SIGNOFF PASS for signoff/hoap.toml and for signoff/core.toml. Of this, the planted faults of signoff/hoap.toml took 471 s and its rows 352 s. A first run of the same kind, 14 min long, had ended in SIGNOFF FAIL, because the dc step of tia_psrr did not converge at tt on the extracted core; the nodesets in tia_psrr mend it. The datasheet's electrical characteristics and the README's table come from the passing run. After a last reading of the change (wording, the pending list and the README), ``.ci/run`` ran again the same way on the final tree: 14 min 53 s, SIGNOFF PASS for both configurations.
