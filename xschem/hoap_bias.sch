@@ -189,8 +189,8 @@ C {lab_pin.sym} 1320 260 0 0 {name=l96 lab=vdd}
 T {1/14 of M3 and M3C: 80 nA, at which MB5 (2/8) holds x5 at 0.24 V at ss} 1340 300 0 0 0.2 0.2 {}
 
 T {Start-up} 1600 -460 0 0 0.3 0.3 {layer=4}
-T {MS2, MS3 and MS4 return to vss_startup, a pin of its own that hoap_afe joins to vss,
-so that a bench can read the start-up branch current of the drawn core.} 1600 -660 0 0 0.2 0.2 {}
+T {The start-up branch, its sense included, returns to vss_startup, a pin of its own that
+hoap_afe joins to vss, so that a bench can read the branch current of the drawn core.} 1600 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -520 0 0 {name=MS1A l=60u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -550 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1680 -520 0 0 {name=l98 lab=vss}
@@ -208,18 +208,18 @@ C {lab_pin.sym} 1720 -310 0 0 {name=l107 lab=kick}
 C {lab_pin.sym} 1720 -340 0 0 {name=l108 lab=vdd}
 T {3 x 0.15/60 in series: always-on pull-up, tens of nA} 1740 -300 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -220 0 0 {name=MS2 l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -220 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -250 0 0 {name=l109 lab=kick}
-C {lab_pin.sym} 1680 -220 0 0 {name=l110 lab=vn}
+C {lab_pin.sym} 1680 -220 0 0 {name=l110 lab=sense}
 C {lab_pin.sym} 1720 -190 0 0 {name=l111 lab=vss_startup}
 C {lab_pin.sym} 1720 -220 0 0 {name=l112 lab=vss}
-T {10/4: holds kick at vss once vn is up; L = 4u, so that at ff, 70 C its leakage
-with vn at vss stays below the pull-up current and kick still rises} 1740 -170 0 0 0.2 0.2 {}
+T {2/0.13, 13 times MS6: sinks about three times the pull-up current once the core
+runs. Short, because a long sg13_lv_nmos leaks far more with its gate at vss} 1740 -170 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -220 0 0 {name=MS3 l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -250 0 0 {name=l113 lab=pm}
 C {lab_pin.sym} 1880 -220 0 0 {name=l114 lab=kick}
-C {lab_pin.sym} 1920 -190 0 0 {name=l115 lab=vss_startup}
+C {lab_pin.sym} 1920 -190 0 0 {name=l115 lab=kfoot}
 C {lab_pin.sym} 1920 -220 0 0 {name=l116 lab=vss}
 T {0.3/16: pulls pm down while kick is high; long, because the leakage of 0.5/1
 at ff, 70 C (4 nA, rising with its drain voltage) moved I_B by 0.3 %/V} 1940 -170 0 0 0.2 0.2 {}
@@ -227,10 +227,41 @@ at ff, 70 C (4 nA, rising with its drain voltage) moved I_B by 0.3 %/V} 1940 -17
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -220 0 0 {name=MS4 l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -250 0 0 {name=l117 lab=pcas}
 C {lab_pin.sym} 2080 -220 0 0 {name=l118 lab=kick}
-C {lab_pin.sym} 2120 -190 0 0 {name=l119 lab=vss_startup}
+C {lab_pin.sym} 2120 -190 0 0 {name=l119 lab=kfoot}
 C {lab_pin.sym} 2120 -220 0 0 {name=l120 lab=vss}
 T {0.3/16: pulls pcas down while kick is high, because with no current the cascodes
 would keep M3 and M4 off whatever pm does} 2140 -170 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -80 0 0 {name=MSF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -110 0 0 {name=l121 lab=kfoot}
+C {lab_pin.sym} 2080 -80 0 0 {name=l122 lab=kick}
+C {lab_pin.sym} 2120 -50 0 0 {name=l123 lab=vss_startup}
+C {lab_pin.sym} 2120 -80 0 0 {name=l124 lab=vss}
+T {0.3/0.13 footer: with kick low kfoot floats up, so the leakage of MS3 and MS4 stops
+following kick and pm with the supply (PSRR at ff 44.5 dB without it, schematic)} 2140 -30 0 0 0.2 0.2 {}
+
+T {Start-up sense} 1600 40 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MS5 l=12u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 70 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 1680 100 0 0 {name=l126 lab=pm}
+C {lab_pin.sym} 1720 130 0 0 {name=l127 lab=ys}
+C {lab_pin.sym} 1720 100 0 0 {name=l128 lab=vdd}
+T {0.15/12: copy of M3 at about I_B/70. A PMOS on pm, so that it leaks picoamperes with
+the core off; an NMOS on vn switches its current by only 2.5 to 6 at ff, 70 C} 1740 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=MS5C l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 170 0 0 {name=l129 lab=ys}
+C {lab_pin.sym} 1680 200 0 0 {name=l130 lab=pcas}
+C {lab_pin.sym} 1720 230 0 0 {name=l131 lab=sense}
+C {lab_pin.sym} 1720 200 0 0 {name=l132 lab=vdd}
+T {0.3/2 on pcas, like M3C: the kick pulls pm low long before pcas, and a copy on pm
+alone then reads a running core and lets go of kick with the cascodes still off} 1740 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MS6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 270 0 0 {name=l133 lab=sense}
+C {lab_pin.sym} 1680 300 0 0 {name=l134 lab=sense}
+C {lab_pin.sym} 1720 330 0 0 {name=l135 lab=vss_startup}
+C {lab_pin.sym} 1720 300 0 0 {name=l136 lab=vss}
+T {0.15/0.13 diode, the reference side of MS2: short, so that the sense line stays
+at vss on picoamperes with the core off} 1740 320 0 0 0.2 0.2 {}
 
 C {iopin.sym} -200 -740 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -710 0 0 {name=p2 lab=vss}
