@@ -17,9 +17,14 @@ array set bias_size {
     M5C         {10    8}
     MB5         {2     8}
     MPNC        {4     2}
-    MS2         {10    4}
+    MS2         {4     0.13}
     MS3         {0.3   16}
     MS4         {0.3   16}
+    MSF         {0.3   0.13}
+    MS6         {0.3   0.13}
+    MS7         {4     4}
+    MS5         {0.15  12}
+    MS5C        {0.3   2}
     mirror      {7     8}
     ML2         {3.5   8}
     ML5         {1     8}
@@ -137,6 +142,15 @@ proc bias_gate {name end} {
         [expr {$x2 - $margin - 0.55}] [expr {$y + 0.29}]
 }
 
+# via2 onto the left gate bar of a cell turned by 90 degrees, within a band
+proc bias_bar {name band} {
+    global bias_device
+    set x [lindex $bias_device($name) 0]
+    lassign $band y1 y2
+    shape_rect via2 [expr {$x + 0.01}] [expr {$y1 + 0.05}] [expr {$x + 0.29}] [expr {$y2 - 0.05}]
+    return [list [expr {$x + 0.01}] [expr {$x + 0.29}]]
+}
+
 # Reach a band from a strip: straight through a via2 when the band lies on
 # the strip, otherwise by a metal2 tab out of the cell and a riser beside it.
 # A short strip takes the tab at its middle, which keeps it clear of both
@@ -175,13 +189,21 @@ proc bias_reach {name side band {mode any}} {
 }
 
 # Reach a band from the gate: a metal2 spine from the top bar down over the
-# channel, or up out of the cell. Returns the x span of the via.
-proc bias_spine {name band} {
+# channel, or up out of the cell. Returns the x span of the via. A cell drawn
+# without gate vias has a metal1 spine up to a via stack instead, and its
+# lower gate pad is lengthened to the Metal1 area of M1.d.
+proc bias_spine {name band {layer metal2}} {
     global bias_device
     lassign $bias_device($name) x1 y1 x2 y2
     lassign $band b1 b2
     set centre [expr {($b1 + $b2) / 2.0}]
     set x [expr {($x1 + $x2) / 2.0}]
+    if {$layer eq "metal1"} {
+        shape_rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.2}] [expr {$x + 0.13}] [expr {$y1 + 0.23}]
+        shape_rect metal1 [expr {$x - 0.13}] [expr {$y2 - 0.23}] [expr {$x + 0.13}] $b2
+        bias_stack [expr {$x - 0.2}] [expr {$centre - 0.2}] [expr {$x + 0.2}] [expr {$centre + 0.2}]
+        return [list [expr {$x - 0.2}] [expr {$x + 0.2}]]
+    }
     set bar [expr {$y2 - 0.295}]
     shape_rect metal2 [expr {$x - 0.15}] [expr {min($bar, $b1)}] [expr {$x + 0.15}] [expr {max($y2 - 0.005, $b2)}]
     shape_rect via2 [expr {$x - 0.15}] [expr {$centre - 0.15}] [expr {$x + 0.15}] [expr {$centre + 0.15}]
@@ -308,17 +330,23 @@ proc draw_hoap_core_bias {} {
     set strip2 [expr {$row1 + $pair_height + 0.76}]
     set row2   [expr {$strip2 + $ring + $row_gap}]
 
-    # cascodes, boosters and the start-up sense from the left: drain strip,
-    # source strip and gate. M5C stands first, on the ibdac bus, and the
-    # tall M2C next to it, so that the low devices after it leave room above
-    # the row's bands.
+    # cascodes, boosters and the short start-up devices from the left: drain
+    # strip, source strip, gate and generator options. M5C stands first, on
+    # the ibdac bus, and the tall M2C next to it, so that the low devices
+    # after it leave room above the row's bands. MS2 has one gate contact,
+    # because its lower gate pad alone is below the Metal2 area of M2.d, and
+    # MS6 and MSF have no gate vias, whose metal comes too close to their
+    # source and drain.
     set row2_devices {
         M5C   {ibdac  x5           g5}
         M2C   {pm     x2           g2}
         MB5   {vss    g5           x5}
         MB2   {vss    g2           x2}
         MPNC  {pcas   xpn          g5}
-        MS2   {kick   vss_startup  vn}
+        MS2   {kick   vss_startup  sense  {botc 0}}
+        MS6   {sense  vss_startup  sense  {viagate 0}}
+        MSF   {kfoot  vss_startup  kick   {viagate 0}}
+        MS7   {vss    vss          sense}
     }
     set x $column
     set row2_height 0.0
@@ -331,7 +359,8 @@ proc draw_hoap_core_bias {} {
     set row2_right [expr {$x - $row2_gap + 0.8}]
 
     # Net bands across row 2, and the start-up pull-downs side by side above
-    # them from MB5 on, with bands of their own higher still
+    # them from MB5 on, with bands of their own higher still. The pull-downs
+    # reach down to their foot, kfoot, on the top band of row 2.
     set row2_bands {
         vss          2.0
         x5           3.0
@@ -343,17 +372,17 @@ proc draw_hoap_core_bias {} {
         pm           9.0
         kick         10.0
         vss_startup  11.0
-        vn           12.0
+        sense        12.0
+        kfoot        13.0
     }
     set row3_devices {
-        MS3   {pm     vss_startup  kick}
-        MS4   {pcas   vss_startup  kick}
+        MS3   {pm     kfoot  kick}
+        MS4   {pcas   kfoot  kick}
     }
     set row3_bands {
         pm           2.0
         kick         3.0
-        vss_startup  4.0
-        pcas         5.0
+        pcas         4.0
     }
     set row3 [expr {$row2 + [lindex $row2_bands end] + 1.0}]
     set x $row2_x(MB5)
@@ -372,7 +401,7 @@ proc draw_hoap_core_bias {} {
 
     # channel buses between the NMOS and PMOS rings, left to right
     set x [expr {$nring_right + 0.8}]
-    foreach net {x2 x5 xpn vss_startup vn g2 pcas g5 kick pm pbias y3 y4} {
+    foreach net {x2 x5 xpn vss_startup vn g2 pcas g5 kick sense pm pbias y3 y4} {
         set bus($net) [list $x [expr {$x + $bus_width}]]
         set x [expr {$x + $bus_pitch}]
     }
@@ -492,10 +521,10 @@ proc draw_hoap_core_bias {} {
     }
     foreach row {row2 row3} {
         foreach {name nets} [set ${row}_devices] {
-            lassign $nets left right gate
+            lassign $nets left right gate options
             set x [set ${row}_x($name)]
-            bias_fet nmos $name $name $x [set $row]
-            set bands [array get ${row}_band]
+            bias_fet nmos $name $name $x [set $row] options $options
+            set bands [concat [array get row2_band] [array get ${row}_band]]
             if {$left eq "ibdac"} {
                 set ibdac_low [expr {$row2 + 0.4}]
             } else {
@@ -505,7 +534,8 @@ proc draw_hoap_core_bias {} {
             set band [dict get $bands $right]
             bias_join runs $right $band [bias_reach $name right $band]
             set band [dict get $bands $gate]
-            bias_join runs $gate $band [bias_spine $name $band]
+            set layer [expr {[dict exists $options viagate] ? "metal1" : "metal2"}]
+            bias_join runs $gate $band [bias_spine $name $band $layer]
             if {[lindex $bias_size($name) 0] < 0.5} {
                 bias_widen $name
             }
@@ -645,7 +675,6 @@ proc draw_hoap_core_bias {} {
             [lindex $span 1] [lindex $slot_band(mirror,$tap) 1]
         bias_join runs pm $slot_band(mirror,$tap) $span
     }
-    bias_draw_runs runs bus extent
 
     # dummy slots tied to vdd, and the mirror sources on one bus
     set dummy_left [expr {$wring_left + $ring}]
@@ -699,10 +728,7 @@ proc draw_hoap_core_bias {} {
     # kick from MS1C across the column
     set kick_band [list [expr {$upper_end + 0.1}] [expr {$upper_end + 0.6}]]
     bias_stack [expr {$cc - 0.25}] [lindex $kick_band 0] [expr {$cc + 0.25}] [lindex $kick_band 1]
-    bias_track [lindex $bus(kick) 0] [expr {$cc + 0.3}] $kick_band
-    bias_tap $bus(kick) $kick_band
-    lassign $extent(kick) e1 e2
-    set extent(kick) [list [expr {min($e1, [lindex $kick_band 0])}] [expr {max($e2, [lindex $kick_band 1])}]]
+    bias_join runs kick $kick_band [list [expr {$cc - 0.25}] [expr {$cc + 0.25}]]
 
     # Gates to vss from the right side of the NMOS ring, in the gap above the
     # dummy slot. The gate bar of a turned cell starts 0.79 um in from its end.
@@ -714,10 +740,40 @@ proc draw_hoap_core_bias {} {
     bias_track [expr {$x2 - $ring}] [expr {$cc + 0.5}] $vss_band
     bias_stack [expr {$x2 - $ring + 0.1}] [expr {[lindex $vss_band 0] + 0.05}] \
         [expr {$x2 - 0.1}] [expr {[lindex $vss_band 1] - 0.05}]
-    foreach c [list $ca $cb $cc] {
-        shape_rect via2 [expr {$c - 0.45}] [expr {[lindex $vss_band 0] + 0.05}] \
-            [expr {$c - 0.16}] [expr {[lindex $vss_band 1] - 0.05}]
+    foreach name {MS1A MS1B MS1C} {
+        bias_bar $name $vss_band
     }
+
+    # =========================================================================
+    # Start-up sense
+    # =========================================================================
+
+    # MS5 above MS1A and MS5C above MS1B, turned and without end-pad vias like
+    # the pull-up, their gates on the pm and pcas bands of the top M4 slot.
+    # ys joins their lower ends, and sense leaves the top of MS5C in the gap
+    # above the slot.
+    set sense_y [expr {$slot_base(8) + 1.0}]
+    set cascode_y [expr {$slot_base(8) + 4.0}]
+    bias_fet pmos MS5 MS5 $xa $sense_y options $options {clockwise 90}
+    bias_fet pmos MS5C MS5C [expr {$cb - 0.52}] $cascode_y options $options {clockwise 90}
+    bias_join runs pm $slot_band(mirror,8) [bias_bar MS5 $slot_band(mirror,8)]
+    bias_join runs pcas $slot_band(cascode,8) [bias_bar MS5C $slot_band(cascode,8)]
+
+    # ys below, vdd from the top of MS5 to the ring
+    set ys_low [expr {$sense_y - 0.45}]
+    shape_rect metal1 [expr {$ca - 0.08}] $ys_low [expr {$ca + 0.08}] [expr {$sense_y + 0.45}]
+    shape_rect metal1 [expr {$ca - 0.08}] $ys_low [expr {$cb + 0.08}] [expr {$sense_y - 0.05}]
+    shape_rect metal1 [expr {$cb - 0.08}] $ys_low [expr {$cb + 0.08}] [expr {$cascode_y + 0.45}]
+    shape_rect metal1 [expr {$ca - 0.08}] [expr {[lindex $bias_device(MS5) 3] - 0.45}] \
+        [expr {$ca + 0.08}] $wring_top
+
+    # sense from the top of MS5C
+    set sense_band [bias_centred [expr {$slot_base(9) - $slot_gap / 2.0}] 0.5]
+    shape_rect metal1 [expr {$cb - 0.08}] [expr {[lindex $bias_device(MS5C) 3] - 0.45}] \
+        [expr {$cb + 0.08}] [lindex $sense_band 1]
+    bias_stack [expr {$cb - 0.25}] [lindex $sense_band 0] [expr {$cb + 0.25}] [lindex $sense_band 1]
+    bias_join runs sense $sense_band [list [expr {$cb - 0.25}] [expr {$cb + 0.25}]]
+    bias_draw_runs runs bus extent
 
     # well and ring
     set wring [list $wring_left $wring_bottom $wring_right $wring_top]

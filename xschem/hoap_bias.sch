@@ -208,12 +208,12 @@ C {lab_pin.sym} 1720 -310 0 0 {name=l107 lab=kick}
 C {lab_pin.sym} 1720 -340 0 0 {name=l108 lab=vdd}
 T {3 x 0.15/60 in series: always-on pull-up, tens of nA} 1740 -300 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -220 0 0 {name=MS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -220 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -250 0 0 {name=l109 lab=kick}
 C {lab_pin.sym} 1680 -220 0 0 {name=l110 lab=sense}
 C {lab_pin.sym} 1720 -190 0 0 {name=l111 lab=vss_startup}
 C {lab_pin.sym} 1720 -220 0 0 {name=l112 lab=vss}
-T {2/0.13, 13 times MS6: sinks about three times the pull-up current once the core
+T {4/0.13, 13 times MS6: sinks several times the pull-up current once the core
 runs. Short, because a long sg13_lv_nmos leaks far more with its gate at vss} 1740 -170 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -220 0 0 {name=MS3 l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -255,13 +255,23 @@ C {lab_pin.sym} 1720 230 0 0 {name=l131 lab=sense}
 C {lab_pin.sym} 1720 200 0 0 {name=l132 lab=vdd}
 T {0.3/2 on pcas, like M3C: the kick pulls pm low long before pcas, and a copy on pm
 alone then reads a running core and lets go of kick with the cascodes still off} 1740 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MS6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MS6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 0 {name=l133 lab=sense}
 C {lab_pin.sym} 1680 300 0 0 {name=l134 lab=sense}
 C {lab_pin.sym} 1720 330 0 0 {name=l135 lab=vss_startup}
 C {lab_pin.sym} 1720 300 0 0 {name=l136 lab=vss}
-T {0.15/0.13 diode, the reference side of MS2: short, so that the sense line stays
-at vss on picoamperes with the core off} 1740 320 0 0 0.2 0.2 {}
+T {0.3/0.13 diode, the reference side of MS2: short, so that the sense line stays
+at vss on picoamperes with the core off. At 0.15 um wide one mismatch sample in 30
+left kick at 0.27 V and drew 93 nA at ff, 1.08 V, 70 C} 1740 320 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=MS7 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 270 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 1880 300 0 0 {name=l138 lab=sense}
+C {lab_pin.sym} 1920 330 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 1920 300 0 0 {name=l140 lab=vss}
+T {4/4 as a capacitor, source and drain on vss: holds the sense line down through the
+supply ramp and while the kick pulls the cascode line, so that kick lets go only once
+the core carries its current (bias_settle at ss, 1.08 V 9.7 us without it, schematic)} 1920 320 0 0 0.2 0.2 {}
 
 C {iopin.sym} -200 -740 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -710 0 0 {name=p2 lab=vss}
