@@ -107,10 +107,12 @@ transimpedance at 100 Hz, kΩ       450.7     496.7     544.0     375 to 625    
 −3 dB bandwidth, kHz               13.46     16.23     19.86     ≥ 10             extracted core
 loop phase margin, °               65.1      68.8      71.7      ≥ 55             extracted core
 input noise at 1 kHz, pA/√Hz       0.313     0.345     0.406     ≤ 0.5            extracted core
-PSRR at 1 kHz, dB                  53.2      56.7      56.7      ≥ 50 (stretch)   extracted core
-bias settling after ramp, µs       1.48      2.87      4.72      ≤ 20             extracted core
-start-up branch current, nA        21.2      31.5      41.0      ≤ 100            extracted core
-bias restart from zero, µs         2.41      2.41      14.72     ≤ 20 (own row)   extracted core
+PSRR at 1 kHz, dB                  54.4      57.1      57.1      ≥ 50 (stretch)   extracted core
+bias settling after ramp, µs       1.48      2.55      6.21      ≤ 20             extracted core
+start-up branch current, nA        26.1      39.8      55.7      ≤ 100            extracted core
+bias restart from zero, µs         1.32      2.83      3.61      ≤ 20 (own row)   extracted core
+settling over the range, µs        0.51      5.16      6.21      ≤ 20 (own row)   extracted core
+start-up current over range, nA    23.3      52.1      63.7      ≤ 100 (own row)  extracted core
 calibration done, µs               650.0     650.0     650.0     ≤ 1000           extracted core
 output error after trim, mV        2.9       25.4      25.4      ≤ 100            extracted core
 pulse transimpedance, kΩ           450.7     496.8     544.0     375 to 625       extracted core
@@ -122,7 +124,30 @@ model residual, 10 nA sweep, mV    25.3      30.4      41.2      ≤ 100 (own ro
 codes never returned               0         0         0         0 (own row)      model
 =================================  ========  ========  ========  ===============  ==============
 
-The typical output error is the worst of the four ambient currents at tt. The supply current is taken at tt with 3.5 µA of ambient after calibration, and the logic's own supply current is not in it. Its leakage is 83.3 nW at the slow library corner and 48.6 nW at the fast one, from the flow's power report (section 9). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Matching is judged at ss, 1.08 V and 0 °C alone, on 30 fixed-seed mismatch samples.
+The restart and the two rows over the range are run at the four ends of the supply and temperature range at each process corner, and their typical figure is the worst of the four at tt. The typical output error is the worst of the four ambient currents at tt. The supply current is taken at tt with 3.5 µA of ambient after calibration, and the logic's own supply current is not in it. Its leakage is 83.3 nW at the slow library corner and 48.6 nW at the fast one, from the flow's power report (section 9). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Matching is judged at ss, 1.08 V and 0 °C alone, on 30 fixed-seed mismatch samples.
+
+5.1 Start-up
+------------
+
+The bias leaves its zero-current state through its own start-up branch. An always-on pull-up of three 0.15/60 PMOS charges the node kick, which pulls the mirror gate and the cascode gate of the reference down. A 0.15/12 PMOS copy of the mirror with its own cascode senses the core's current, and a short NMOS mirror with a gain of about 13 then holds kick at vss. The copy leaks picoamperes while the core is off, so kick stays within about 0.1 V of vdd there at every point of the range, and its steady current of some 10 nA to 20 nA returns through the start-up branch's own pin. The table below gives the start-up at the twelve points of the range from the same sign-off run, on the extracted core. Restart is the time from the zero-current state at a steady supply, settling the time after the end of a 10 µs supply ramp, both until every bias output lies within 10 % of its final value.
+
+=======  ======  ======  =========  ============  ===============
+Process  Supply  Temp.   Restart,   Settling,     Start-up
+                         µs         µs            branch, nA
+=======  ======  ======  =========  ============  ===============
+tt       1.08 V  0 °C         2.83          3.74             33.8
+tt       1.32 V  0 °C         2.37          2.28             52.1
+tt       1.08 V  70 °C        2.44          5.16             30.3
+tt       1.32 V  70 °C        2.20          3.13             44.5
+ss       1.08 V  0 °C         3.61          6.21             26.1
+ss       1.32 V  0 °C         3.07          4.12             43.4
+ss       1.08 V  70 °C        3.49          6.10             23.3
+ss       1.32 V  70 °C        3.06          3.36             36.6
+ff       1.08 V  0 °C         2.10          2.07             45.2
+ff       1.32 V  0 °C         1.85          0.51             63.7
+ff       1.08 V  70 °C        1.32          3.11             41.2
+ff       1.32 V  70 °C        1.81          1.48             55.7
+=======  ======  ======  =========  ============  ===============
 
 6 Typical characteristics
 =========================
@@ -238,7 +263,7 @@ sar_bench runs the model with ideal parameters (tests/cases/ideal.params) at bot
 10 Layout
 =========
 
-hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 308.7 µm by 200.9 µm (62,024 µm², the area figure of ``signoff run signoff/core.toml -j 2``). The rppd array, which holds the eleven units of R_f with R_b and the five segments of R_x among them, stands at the left edge. The OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. All five capacitors of the feedback network and the amplifier are equal cap_cmim units. The bias group occupies 95.3 µm by 90.9 µm of its slot, and the build stops with an error if the group outgrows the slot. The input pair and the K = 4 pair are common-centroid arrays with dummies, and the PMOS mirror of the bias is interleaved with its cascodes and dummies in one column. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS, and is extracted with capacitances only (signoff/core.toml). In the same run, the loop of the extracted core alone (core_loop) gives 68.6°, 71.5° and 64.9° of phase margin at tt, ss and ff. The own measurement of LU.b gives a worst tie distance of 11.47 µm over 40 N+ areas, and the wide-metal spacing measurement finds no violation over 36 wide-line pairs.
+hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 308.7 µm by 200.9 µm (62,024 µm², the area figure of ``signoff run signoff/core.toml -j 2``). The rppd array, which holds the eleven units of R_f with R_b and the five segments of R_x among them, stands at the left edge. The OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. All five capacitors of the feedback network and the amplifier are equal cap_cmim units. The bias group occupies 98.3 µm by 90.9 µm of its slot, and the build stops with an error if the group outgrows the slot. The input pair and the K = 4 pair are common-centroid arrays with dummies, and the PMOS mirror of the bias is interleaved with its cascodes and dummies in one column. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS, and is extracted with capacitances only (signoff/core.toml). In the same run, the loop of the extracted core alone (core_loop) gives 68.6°, 71.5° and 64.9° of phase margin at tt, ss and ff. The own measurement of LU.b gives a worst tie distance of 11.47 µm over 43 N+ areas, and the wide-metal spacing measurement finds no violation over 38 wide-line pairs.
 
 .. figure:: plots/layout.png
 
@@ -247,7 +272,7 @@ hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generator
 11 Not met and not built
 ========================
 
-Every row of the specification is met. At the crossing of ff transistors with 1.08 V and 70 °C, run outside CI, the core takes 25.3 µs to leave its zero-current state against the 20 µs of bias_restart (design notes, section 6.1); the case is listed and not mended yet. The bias current moves by 0.065 to 0.11 %/V with the supply against the plan's budget of 0.05 %/V, which the amplifier's own rejection covers (design notes, section 2.2).
+Every row of the specification is met. The bias current moves by 0.061 to 0.069 %/V with the supply against the plan's budget of 0.05 %/V, which the amplifier's own rejection covers (design notes, sections 2.2 and 5.16).
 
 The own measurement of LU.b and of the wide-metal spacing rules reads the drawn GDS alone, so it is no sign-off row. ``make test`` runs it with ``--check`` on the drawn core and fails on a violation.
 

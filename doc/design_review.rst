@@ -115,3 +115,33 @@ The later stages were reviewed in the same way before any work on them, against 
      - risks the two-phase rows
      - dual is taken while rst_n is low; a change needs a reset, which also recalibrates.
      - Not built yet: the logic's bench and the reset test with dual changed after done come with the second LED phase.
+
+3 Review of the supply rejection as built and of the start-up repair
+====================================================================
+
+The supply-rejection work was reviewed after it was built, from a fresh clone, and the start-up over the whole range of supply and temperature was reviewed before it was redesigned. The table below gives the findings that the start-up repair answers, with the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Released from its zero-current state at ff, 1.08 V, 70 C the core took 25.3 us against the 20 us of bias_restart, in each of 30 mismatch samples, and after the supply ramp 12.6 us at tt, 1.08 V, 70 C. The sense MS2 (10/4, gate on vn) leaked more than the pull-up chain supplies there, and CI ran the start-up benches at the three corners only.
+     - blocks a row inside the range
+     - The sense is a cascoded PMOS copy of M3 into a short NMOS mirror on kick, with a short footer under the pull-downs and a 4/4 NMOS capacitor on the sense line (design notes, section 1.6). bias_restart, bias_settle_range and startup_off_range run at the twelve points of supply, temperature and process in CI.
+     - The three rows in signoff/hoap.toml with ``at = {vdd = [1.08, 1.32], temp = [0, 70]}``, ``make crossings`` (design notes, section 6.1), 30 mismatch samples at the two worst points and a supply dip and slow ramp at the twelve points (design notes, section 6.7), and both start-up faults remade for the new branch.
+   * - E4
+     - The bias current's supply sensitivity S_IB was 0.065, 0.068 and 0.109 %/V at tt, ss and ff against the plan's 0.05 %/V, and the row held with 3.2 dB to spare at ff only because the amplifier alone has 16 dB more than its budget.
+     - minor
+     - None required by the specification. The leakage of the start-up pull-downs, which followed kick and pm with the supply, is now cut by the footer MSF, and S_IB at ff fell to about 0.07 %/V.
+     - tia_psrr at three corners, which prints S_IB, S_DAC and the amplifier alone, and the row psrr_held.
+   * - F4
+     - No NMOS whose gate is on vn can sense the start-up at ff, 70 C: the 40/4 diode leaks 582 nA at V_GS = 0 and carries about 1.46 uA in operation, so such a sense switches its current by only 2.5 to 6 against the factor of more than 100 that the pull-up needs.
+     - blocks bias_restart over the range
+     - The sense is taken from the PMOS side, a 0.15/12 copy of M3 with a 0.3/2 cascode on pcas. With the core off it leaves the sense line within a few millivolts of vss and kick within 0.1 V of vdd at every point of the range; its steady current of 10 nA to 20 nA returns through vss_startup and counts in startup_off.
+     - bias_restart, bias_settle_range and startup_off_range at the twelve points, and startup_gate_stuck (MS2's gate on vss) against startup_off and startup_branch_open (MS3 and MS4 cut off from pm and pcas) against bias_restart.
