@@ -40,13 +40,40 @@ NMOS copies of the pair narrower than 40 um carry far less than their W/L predic
 
 A cascode gate from a strong-inversion PMOS diode gave M3 0.15 V of drain-source voltage at ss and 0.37 V at ff, so M3 failed its 50 mV margin at ss while M3C left saturation at ff. pcas now sits I_B R_x below a replica of M3, with R_x of rppd like R_b, and M3 keeps 0.18 V at ss. The drift to ff is still 0.13 V, because I_B R_b itself grows by half from ss to ff.
 
-The start-up pull-downs of 0.5/1 leaked 4 nA out of the mirror gate at ff, 70 C, and that leakage grows with the drain voltage, so I_B moved by 0.3 %/V. They are now 0.3/16. The sense transistor MS2 of 10/2 then leaked more than the pull-up chain supplies at ff with vn at vss, kick stayed at 46 mV and the core restarted only after 20 us. MS2 is now 10/4: 12 us at ff.
+The start-up pull-downs of 0.5/1 leaked 4 nA out of the mirror gate at ff, 70 C, and that leakage grows with the drain voltage, so I_B moved by 0.3 %/V. They are now 0.3/16. The sense transistor MS2 of 10/2 then leaked more than the pull-up chain supplies at ff with vn at vss, kick stayed at 46 mV and the core restarted only after 20 us. MS2 is now 10/4: 12 us at ff. Section 1.6 replaced that sense.
 
 On the extracted core the bias moved by 0.13 %/V at 1 kHz against 0.07 %/V at dc (tia_psrr, ss), and the row fell to 49.5 dB. The mirror gate lags the supply through its capacitance to nodes that do not follow vdd, so both PMOS branches gain a current in quadrature. Removing the extracted couplings from pcas and ibdac into nr made it worse (49.1 dB), which showed that a current injected into R_b's node cancels the error. A feed-forward cap_cmim of 100 fF from vdd into nr (CFF) now does so: hand reruns of the extracted core's tia_psrr folders with 100 fF added gave 56.5, 53.9 and 53.3 dB at tt, ss and ff. Both terms scale as 1/I_B, so the cancellation holds over the corners.
 
 The first complete version drew 2.7 uA more supply current than the earlier channel (channel, tt, 3.5 uA, schematic), against a budget of 1.5 uA: the replica MQ with its sink, the boosters, the DAC's vcd line, an OTA that copied MQ's 7 % higher current, and a DAC step 7 % above 100 nA, which all 63 steered units carry. R_b went from 175 um to 188 um, so that the sink gives the DAC 0.99 uA and the OTA its earlier current, and R_x was lengthened with it (five segments of 166 um). Halving the load of MB2 as well left the operating point at tt without convergence in every bench that starts from one, so ML2 stays at I_B/4, and a vcd line at half current came up 30 us after the ramp at ss, so it stays at the unit current. The final channel draws 0.95 uA more than the earlier one on the schematic (19.29 to 20.24 uA) and 0.71 uA more on the extracted core in CI (18.98 to 19.69 uA).
 
 The DAC's new cascode line vcd came from a unit copy whose cascode sat on vcd itself, so a supply ramp left the whole DAC reference off (8 nA of the 0.88 uA sink current, bias_startup at ss). The copy's cascode gate is now on ibdac.
+
+1.6 Start-up sense over the supply and temperature range
+---------------------------------------------------------
+
+The sense transistor MS2 (10/4, gate on vn) failed inside the specification's range. Released from the zero-current state at ff, 1.08 V, 70 C, the core took 22.3 us on the schematic and 25.3 us on the extracted core against the 20 us of bias_restart. With vn at vss MS2 leaked 28 nA there, more than the 26 nA of the pull-up chain, so kick stayed at 38 mV and only the leakage of MS3 pulled pm down. No NMOS on vn can do better, because at ff, 70 C vn sits at only 58 mV with the core running and the pair's 40/4 diode leaks 582 nA at V_GS = 0.
+
+The sense now comes from the PMOS side. Each attempt below was a hand change of the netlisted schematic, run with ``signoff sim signoff/hoap.toml bias_restart bias_startup --corner C --at vdd=1.08,1.32 --at temp=0,70 --schematic`` at the three corners and with ``signoff sim signoff/hoap.toml tia_psrr --corner ff_1v32_70c --schematic``. The table gives the worst of the twelve points of the range, where the old sense gave 22.3 us, 4.5 us, 26.4 nA and 53.2 dB at ff, 1.08 V, 70 C.
+
+================================================================  =========  =========  ========  ========
+Sense (copy into a short diode MS6, mirrored onto kick by MS2)    restart    settle     start-up  PSRR, ff
+================================================================  =========  =========  ========  ========
+A: 0.3/12 PMOS on pm alone, MS6 0.15/0.13, MS2 1.5/0.13           100 us     100 us     670 nA    \-
+B: 0.3/12 on pm with a 0.6/2 cascode on pcas, MS2 1.5/0.13        5.61 us    8.67 us    73.6 nA   \-
+C: 0.15/12 with a 0.3/2 cascode, MS2 2/0.13                       2.88 us    7.17 us    65.4 nA   44.5 dB
+D: as C, MS2 5/0.13                                               4.78 us    10.8 us    64.3 nA   53.9 dB
+D': as C, MS2 8/0.13                                              2.82 us    14.2 us    64.3 nA   54.9 dB
+E: as C, pull-up gates on the sense line                          3.27 us    62.5 us    47.4 nA   50.2 dB
+F: as C, a 0.3/0.13 footer MSF under MS3 and MS4                  3.59 us    7.83 us    64.2 nA   55.0 dB
+G: as F, MS6 0.3/0.13 and MS2 4/0.13                              6.11 us    9.71 us    64.2 nA   56.2 dB
+H: as G, a 4/4 NMOS as a capacitor on the sense line              3.10 us    5.23 us    64.2 nA   56.2 dB
+================================================================  =========  =========  ========  ========
+
+A copy on pm alone (A) never started the core at ss, 1.08 V, 0 C. The kick pulls pm low long before it pulls the cascode gate pcas down, so the copy reads a running core while the cascodes are still off, lets go of kick, and pcas floats back up. The copy therefore carries the same cascode as M3 (B), and passes current only when the mirror does.
+
+With a mirror gain of about 13 (C) the pull-up current held kick at 16 mV to 31 mV at ff, 70 C, rising with the supply, and the leakage of the 0.3/16 pull-downs followed it: S_IB rose from 0.11 to 0.36 %/V and PSRR fell to 44.5 dB. A higher gain (D, D') pinned kick again, but the sense then fired during the supply ramp at ss, 1.08 V with the core near 100 nA, and the core came up from there slowly. Gating the pull-up by the sense line (E) held kick down through the ramp, and the core at ss, 1.08 V, 0 C settled only 62.5 us after it. The fix is a short footer MSF (F). With kick low its drain kfoot floats up, so the pull-downs see a negative V_GS and their leakage no longer follows kick and pm with the supply. On the extracted core at ff, 1.32 V, 70 C kick rests at 7.5 mV and kfoot at 80 mV (a hand rerun of the bias_restart folder).
+
+Thirty mismatch samples of F at ff, 1.08 V, 70 C (``signoff sim signoff/hoap.toml bias_restart --corner ff_1v32_70c --at vdd=1.08 --samples 30 --schematic``) all restarted within 4.3 us, but sample 30 left kick at 0.27 V with 93.3 nA in the start-up branch, because the 0.15 um wide diode MS6 sets the mirror gain with a large threshold mismatch. G widens MS6 and MS2 at the same gain, and the same samples gave 41.1 nA to 44.1 nA there and 62.6 nA to 66.2 nA at ff, 1.32 V, 0 C. G lets go of kick earlier at ss, so a 4/4 NMOS whose source and drain are on vss loads the sense line (H), which holds kick until the core carries its current. A 50 fF cap_cmim in its place gave 2.40 us and 5.16 us. H is the present circuit.
 
 2 Amplifier
 ===========
@@ -308,6 +335,23 @@ Run                                                     Corner         PSRR     
 ======================================================  =============  ========  ==============  ===============
 
 ``signoff sim signoff/hoap.toml bias_startup --corner ss_1v08_0c`` settled in 4.72 us, with I_B 0.793 uA, 21.2 nA in the start-up branch and a core supply of 10.12 uA.
+
+5.16 Start-up sense in the bias group
+-------------------------------------
+
+The start-up sense of section 1.6 was drawn into layout/hoap_core_bias.tcl. The short NMOS MS2 (4/0.13), MS6 (0.3/0.13) and MSF (0.3/0.13) and the capacitor MS7 (4/4) stand at the right end of row 2, in the place of the old 10/4 sense, with bands for sense and kfoot where vn used to run. MS3 and MS4 reach down to the kfoot band. MS5 and MS5C stand inside the PMOS ring above the pull-up column, turned like it, and take pm and pcas from the bands of the top M4 slot. A sense bus in the channel joins the two. The group grew from 95.3 um by 90.9 um to 98.3 um by 90.9 um of its 100 um by 95 um slot, and the core stays 62,024 um². The script grew from 839 to 895 lines.
+
+The kit's generator draws a 0.13 um cell with gate, source and drain vias whose metal breaks M1.b, M2.b and V1.b. MS2 keeps only its upper gate contact, because its lower gate pad alone is below the Metal2 area of M2.d, and MS6 and MSF have no gate vias and reach their bands through a Metal1 spine and a via stack. In the patch of startup_gate_stuck the vss band of row 2 moves above the short devices, because the 0.13 um gate of MS2 cannot reach it at the foot of the row.
+
+``.ci/run`` in a fresh clone (section 7.1) passed DRC, LVS, extraction and the rf_via_missing fault, and core_pm gave 68.6, 71.5 and 64.9 deg at tt, ss and ff, as before. scripts/layout_rules.py --check found no violation (worst tie distance 11.47 um over 43 N+ areas, 38 wide-line pairs). Each start-up fault patch builds with ``make -B netlists layout`` into a drawn core that is clean in DRC and matches its patched schematic in LVS, and fails its row in the same run. The supply rejection of the same run is given in the table below, in %/V as in section 5.15. The footer took S_IB at ff from 0.109 to 0.069 %/V.
+
+======================================================  =============  ========  ==============  ===============
+Run                                                     Corner         PSRR      S_IB dc / 1k    S_DAC dc / 1k
+======================================================  =============  ========  ==============  ===============
+tia_psrr in ``.ci/run``                                 ss_1v08_0c     54.4 dB   0.067 / 0.066   0.096 / 0.098
+tia_psrr in ``.ci/run``                                 tt_1v20_27c    57.1 dB   0.061 / 0.059   0.092 / 0.080
+tia_psrr in ``.ci/run``                                 ff_1v32_70c    55.6 dB   0.069 / 0.069   0.080 / 0.105
+======================================================  =============  ========  ==============  ===============
 
 6 Records outside CI
 ====================
