@@ -129,7 +129,7 @@ The restart and the two rows over the range are run at the four ends of the supp
 5.1 Start-up
 ------------
 
-The bias leaves its zero-current state through its own start-up branch. An always-on pull-up of three 0.15/60 PMOS charges the node kick, which pulls the mirror gate and the cascode gate of the reference down. A 0.15/12 PMOS copy of the mirror with its own cascode senses the core's current, and a short NMOS mirror with a gain of about 13 then holds kick at vss. The copy leaks picoamperes while the core is off, so kick stays within about 0.1 V of vdd there at every point of the range, and its steady current of some 10 nA to 20 nA returns through the start-up branch's own pin. The table below gives the start-up at the twelve points of the range from the same sign-off run, on the extracted core. Restart is the time from the zero-current state at a steady supply, settling the time after the end of a 10 µs supply ramp, both until every bias output lies within 10 % of its final value.
+The bias leaves its zero-current state through its own start-up branch. An always-on pull-up of three 0.15/60 PMOS charges the node kick, which pulls the mirror gate and the cascode gate of the reference down. A 0.15/12 PMOS copy of the mirror with its own cascode senses the core's current, and a short NMOS mirror with a gain of about 13 then holds kick at vss. The copy carries at most 5 pA while the core is off and 5 nA to 17 nA once it runs, so kick stays at 0.94 V or more with the core off and below 12 mV with the core running, at every point of the range (schematic, design notes, section 6.7). The copy's current returns through the start-up branch's own pin and counts in the start-up branch current. The table below gives the start-up at the twelve points of the range from the same sign-off run, on the extracted core. Restart is the time from the zero-current state at a steady supply, settling the time after the end of a 10 µs supply ramp, both until every bias output lies within 10 % of its final value.
 
 =======  ======  ======  =========  ============  ===============
 Process  Supply  Temp.   Restart,   Settling,     Start-up

@@ -356,27 +356,27 @@ tia_psrr in ``.ci/run``                                 ff_1v32_70c    55.6 dB  
 6 Records outside CI
 ====================
 
-The crossings of section 6.1 were run on the final bias and the drawn core. Sections 6.2 to 6.5 record runs made before the bias and the DAC's cascodes were redesigned for supply rejection (section 1.5), and have not been run again since; the DAC's source devices, the comparator and the logic are unchanged.
+The crossings of section 6.1 and the start-up records of section 6.7 were run on the present bias and the drawn core. Sections 6.2 to 6.5 record runs made before the bias and the DAC's cascodes were redesigned for supply rejection (section 1.5), and have not been run again since; the DAC's source devices, the comparator and the logic are unchanged.
 
 6.1 Crossings
 -------------
 
-``make crossings`` ran the shortest bench of each block (bias_startup, bias_restart, tia_loop, tia_ac, tia_psrr, tia_noise, comp_offset with its 30 mismatch samples) and the channel at 0 and 3.5 uA of ambient at five crossings of the corners' ranges, on the extracted core with the final bias, the DAC and the comparator as schematics (``make crossings JOBS=8``, 5 min 24 s). The two crossings of transistors against passives use the corners of benches/crossings.toml. The results are given in the table below, where the channel's columns are the worst of its two runs.
+``make crossings`` ran the shortest bench of each block (bias_startup, bias_restart, tia_loop, tia_ac, tia_psrr, tia_noise, comp_offset with its 30 mismatch samples) and the channel at 0 and 3.5 uA of ambient at five crossings of the corners' ranges, on the extracted core with the start-up sense of section 1.6, the DAC and the comparator as schematics (``make crossings JOBS=8``, 6 min 4 s). The two crossings of transistors against passives use the corners of benches/crossings.toml. The results are given in the table below, where the channel's columns are the worst of its two runs. bias_restart runs at the crossing's own supply and temperature, and at the four ends of the range for the crossings of passives, of which the worst is given.
 
 ============================  =====  =====  ====  ======  =======  =======  =====  =====  ========  ========  =====
 Crossing                      zt     bw     pm    settle  startup  restart  psrr   noise  offset    residual  idd
                               kohm   kHz    deg   us      nA       us       dB     pA     sigma mV  mV        uA
 ============================  =====  =====  ====  ======  =======  =======  =====  =====  ========  ========  =====
-ss, 1.08 V, 70 C              550.7  13.29  70.1  9.00    17.2     2.72     52.2   0.380  2.10      18.5      20.64
-ff, 1.08 V, 70 C              450.7  19.86  65.1  3.13    26.4     25.30    52.3   0.406  2.81      22.7      29.44
-ff, 1.32 V, 0 C               445.3  20.15  66.8  0.80    49.6     1.45     57.4   0.346  3.25      20.9      19.90
-ss MOS, bcs passives, 1.08 V  445.3  20.15  66.6  4.38    21.2     2.34     55.0   0.359  see note  21.3      19.95
-ff MOS, wcs passives, 1.32 V  550.7  13.26  70.9  1.57    41.1     14.90    50.3   0.360  3.61      21.7      24.85
+ss, 1.08 V, 70 C              550.7  13.29  70.1  6.10    23.3     3.49     52.5   0.380  2.10      18.6      20.64
+ff, 1.08 V, 70 C              450.7  19.86  65.1  3.11    41.2     1.32     54.2   0.406  2.81      22.6      29.43
+ff, 1.32 V, 0 C               445.2  20.15  66.8  0.51    63.7     1.85     58.6   0.346  3.25      20.9      19.91
+ss MOS, bcs passives, 1.08 V  445.3  20.15  66.6  5.81    27.5     3.34     55.0   0.359  see note  21.3      19.96
+ff MOS, wcs passives, 1.32 V  550.7  13.26  70.9  1.59    53.1     2.22     53.4   0.360  3.61      21.6      24.83
 ============================  =====  =====  ====  ======  =======  =======  =====  =====  ========  ========  =====
 
-One row is missed. At ff, 1.08 V, 70 C the core takes 25.3 us to leave its zero-current state against the 20 us of bias_restart. There the pull-up chain gives least current while the sense transistor MS2 (10/4), with vn at vss, leaks most, so kick stays near vss and only the leakage of the 0.3/16 pull-downs moves the mirror; at the corner ff_1v32_70c the same restart takes 14.7 us. A 10/8 sense transistor restarted within 2.3 us at ff in a schematic run (section 1.5) but raised kick in steady state, and with it the supply-dependent leakage of the pull-downs. The case is listed here and not mended in this stage; the supply ramp starts the core within 3.1 us at the same crossing.
+Every row is met at every crossing. The restart at ff, 1.08 V, 70 C, which took 25.3 us with the old sense, now takes 1.32 us. The settling after the ramp at ss, 1.08 V, 70 C went from 9.00 us to 6.10 us, and the start-up branch current at ff, 1.32 V, 0 C from 49.6 nA to 63.7 nA, because the sense's own current now returns through the branch. PSRR at ff, 1.08 V, 70 C went from 52.3 dB to 54.2 dB.
 
-At ss transistors with bcs passives, mismatch sample 8 of comp_offset stopped with "Timestep too small" at a clock edge and finished when run again with the 1 ns maximum step (offset -1.80 mV, one rerun). signoff counts the run as failed because the first stop stays in its log, so the row gives no figure there; the 30 offsets in the run logs give a sigma of 1.96 mV.
+At ss transistors with bcs passives, mismatch sample 8 of comp_offset stopped with "Timestep too small" at a clock edge and finished when run again with the 1 ns maximum step, as in the run before the start-up change. signoff counts the run as failed because the first stop stays in its log, so the row gives no figure there; the 30 offsets in the run logs give a sigma of 1.96 mV.
 
 6.2 Mismatch over 300 samples
 -----------------------------
@@ -471,6 +471,23 @@ The model_sweep bench also ran at the two crossings of transistors against passi
 
 ``scripts/sar_flow.sh`` took hoap_sar through the stock flow in 78 s, 43 s of it in the flow itself, with two cores. The routed design has no detailed-route violation, and with a 5 % derate the worst setup slack is 498.96 ns at the slow library corner and 499.46 ns at the fast one, the worst hold slack 0.38 ns and 0.13 ns. The worst hold path at the fast corner runs from the done flop to itself. The die is 10,208 um² with 108 cells of 1,533 um², and the leakage is 83.3 nW at the slow corner and 48.6 nW at the fast one.
 
+6.7 Start-up over mismatch, a supply dip and a slow ramp
+--------------------------------------------------------
+
+The start-up rows run without mismatch in CI. Thirty fixed-seed mismatch samples of bias_restart and bias_startup ran at the three points of the range where the rows have least margin, on the extracted core (``signoff sim signoff/hoap.toml bias_restart bias_startup --corner C --at ... --samples 30``). Every sample met every row, with the spreads given in the table below.
+
+===================  ================  ================  ==================
+Point                Restart, us       Settling, us      Start-up branch, nA
+===================  ================  ================  ==================
+ff, 1.08 V, 70 C     1.29 to 1.66      2.65 to 3.57      40.3 to 42.3
+ff, 1.32 V, 0 C      1.75 to 1.88      0.44 to 0.64      62.1 to 65.1
+ss, 1.08 V, 0 C      3.42 to 3.81      5.95 to 6.44      25.3 to 26.9
+===================  ================  ================  ==================
+
+Hand reruns of the twelve bias_startup run folders of the extracted core with another supply waveform (a copy of run.sp with the supply source and the measurement changed, run with ngspice in the folder) gave the following. After a 1 ms supply ramp the bias was within 10 % of its final current before the ramp ended at every point, with the same final current and start-up branch current as after the 10 us ramp. With a dip of the supply to 0.5 V for 20 us, the reference current kept 128 nA to 502 nA through the dip, so the core did not reach its zero-current state, and it was back within 10 % of its final value at most 0.21 us after the supply returned. The restart from the zero-current state itself is the case of bias_restart.
+
+The sense itself was read on the schematic, with a 0 V source in series with MS5C added to the netlist by hand, in the twelve bias_restart runs (``signoff sim signoff/hoap.toml bias_restart --corner C --at vdd=1.08,1.32 --at temp=0,70 --schematic``). In the zero-current state the copy carries 0.04 pA to 5 pA and kick rests 0.01 V to 0.21 V below vdd, at 0.94 V or more. Once the core runs the copy carries 5.0 nA (ss, 0 C) to 17.1 nA (ff, 70 C), and kick sits at 4.2 mV to 11.9 mV.
+
 7 Run time
 ==========
 
@@ -487,4 +504,4 @@ ff         25.0                    33.8
 7.1 Whole CI run
 ----------------
 
-``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 14 min 12 s of wall time on 8 cores (852 s between start and end, user time not recorded), and ended with SIGNOFF PASS for signoff/hoap.toml and for signoff/core.toml. Of this, the planted faults of signoff/hoap.toml took 471 s and its rows 352 s. A first run of the same kind, 14 min long, had ended in SIGNOFF FAIL, because the dc step of tia_psrr did not converge at tt on the extracted core; the nodesets in tia_psrr mend it. The datasheet's electrical characteristics and the README's table come from the passing run. After a last reading of the change (wording, the pending list and the README), ``.ci/run`` ran again the same way on the final tree: 14 min 53 s, SIGNOFF PASS for both configurations.
+``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 16 min 53 s of wall time on 8 cores (4,197 s of user time, from ``/usr/bin/time -v``), and ended with SIGNOFF PASS for signoff/hoap.toml and for signoff/core.toml. Of this, the rows of signoff/hoap.toml took 464 s and its planted faults 521 s. The start-up rows over the range run bias_startup and bias_restart at twelve points each, and startup_branch_open now reruns bias_restart at all twelve. The datasheet's electrical characteristics and the README's table come from this run. The run before the start-up rows over the range took 14 min 12 s, with 352 s of rows and 471 s of faults.

@@ -143,5 +143,5 @@ The supply-rejection work was reviewed after it was built, from a fresh clone, a
    * - F4
      - No NMOS whose gate is on vn can sense the start-up at ff, 70 C: the 40/4 diode leaks 582 nA at V_GS = 0 and carries about 1.46 uA in operation, so such a sense switches its current by only 2.5 to 6 against the factor of more than 100 that the pull-up needs.
      - blocks bias_restart over the range
-     - The sense is taken from the PMOS side, a 0.15/12 copy of M3 with a 0.3/2 cascode on pcas. With the core off it leaves the sense line within a few millivolts of vss and kick within 0.1 V of vdd at every point of the range; its steady current of 10 nA to 20 nA returns through vss_startup and counts in startup_off.
+     - The sense is taken from the PMOS side, a 0.15/12 copy of M3 with a 0.3/2 cascode on pcas. With the core off the copy carries at most 5 pA and kick stays at 0.94 V or more, within 0.21 V of vdd, at every point of the range, against 5 nA to 17 nA with the core running (schematic). That current returns through vss_startup and counts in startup_off.
      - bias_restart, bias_settle_range and startup_off_range at the twelve points, and startup_gate_stuck (MS2's gate on vss) against startup_off and startup_branch_open (MS3 and MS4 cut off from pm and pcas) against bias_restart.

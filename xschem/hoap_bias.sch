@@ -238,7 +238,7 @@ C {lab_pin.sym} 2080 -80 0 0 {name=l122 lab=kick}
 C {lab_pin.sym} 2120 -50 0 0 {name=l123 lab=vss_startup}
 C {lab_pin.sym} 2120 -80 0 0 {name=l124 lab=vss}
 T {0.3/0.13 footer: with kick low kfoot floats up, so the leakage of MS3 and MS4 stops
-following kick and pm with the supply (PSRR at ff 44.5 dB without it, schematic)} 2140 -30 0 0 0.2 0.2 {}
+following kick and pm with the supply (PSRR at ff 44.5 dB without it, MS2 at 2/0.13, schematic)} 2140 -30 0 0 0.2 0.2 {}
 
 T {Start-up sense} 1600 40 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MS5 l=12u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 1720 70 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 1680 100 0 0 {name=l126 lab=pm}
 C {lab_pin.sym} 1720 130 0 0 {name=l127 lab=ys}
 C {lab_pin.sym} 1720 100 0 0 {name=l128 lab=vdd}
-T {0.15/12: copy of M3 at about I_B/70. A PMOS on pm, so that it leaks picoamperes with
+T {0.15/12: copy of M3, 5 nA to 17 nA over the range. A PMOS on pm, so that it leaks picoamperes with
 the core off; an NMOS on vn switches its current by only 2.5 to 6 at ff, 70 C} 1740 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=MS5C l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 170 0 0 {name=l129 lab=ys}
@@ -264,14 +264,14 @@ T {0.3/0.13 diode, the reference side of MS2: short, so that the sense line stay
 at vss on picoamperes with the core off. At 0.15 um wide one mismatch sample in 30
 left kick at 0.27 V and drew 93 nA at ff, 1.08 V, 70 C} 1740 320 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=MS7 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 270 0 0 {name=l137 lab=vss}
-C {lab_pin.sym} 1880 300 0 0 {name=l138 lab=sense}
-C {lab_pin.sym} 1920 330 0 0 {name=l139 lab=vss}
-C {lab_pin.sym} 1920 300 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 440 0 0 {name=MS7 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 410 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 1680 440 0 0 {name=l138 lab=sense}
+C {lab_pin.sym} 1720 470 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 1720 440 0 0 {name=l140 lab=vss}
 T {4/4 as a capacitor, source and drain on vss: holds the sense line down through the
 supply ramp and while the kick pulls the cascode line, so that kick lets go only once
-the core carries its current (bias_settle at ss, 1.08 V 9.7 us without it, schematic)} 1920 320 0 0 0.2 0.2 {}
+the core carries its current (bias_settle at ss, 1.08 V 9.7 us without it, schematic)} 1740 460 0 0 0.2 0.2 {}
 
 C {iopin.sym} -200 -740 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -710 0 0 {name=p2 lab=vss}
