@@ -220,7 +220,7 @@ The own measurement of LU.b and of the wide-metal spacing rules (scripts/layout_
 
 The first floorplan was 365 um by 277 um (101,250 um²) with its middle empty, because the five capacitors stood in one row above the 188 um rppd array. In the present one the array stands at the left edge over the full height. The OTA, C_c and the bias slot form the lower row, and the four C_f units lie in a row above the routing channel, which left 295.7 um by 192.9 um (57,041 um²) with the first bias group. With the bias group of section 5.9 and R_x in the array, the core was 306.7 um by 207.7 um (63,708 um²). For the final bias schematic (section 5.13) it is 308.7 um by 200.9 um (62,024 um², the area figure of ``signoff run signoff/core.toml -j 2``). C_c became a cell of its own with its pins above the unit, so that it stands beside the OTA's z and out pins.
 
-The slot (bias_slot in layout/hoap_core.tcl) is 100 um by 95 um, and the build stops with an error when the bias group is larger. The first group was 73.4 um by 73.0 um, the one of section 5.9 was 95.1 um by 90.9 um, and the present one of section 5.13 is 95.3 um by 90.9 um. Only the group's own risers cross the rest of the slot.
+The slot (bias_slot in layout/hoap_core.tcl) is 100 um by 95 um, and the build stops with an error when the bias group is larger. The first group was 73.4 um by 73.0 um, the one of section 5.9 was 95.1 um by 90.9 um, that of section 5.13 95.3 um by 90.9 um, and the present one of section 5.16 is 98.3 um by 90.9 um. Only the group's own risers cross the rest of the slot.
 
 The pd wire now rises straight from the OTA input past the C_f row, whose pin sits on it, to one line over the top of the R_f string. Its run on Metal3 and Metal4 from the OTA to R_f went from about 244 um to 148 um, and it crosses five trunks as before. nr used to run beside the pd line for 120 um at 3.25 um, and now does so for 20 um at 4 um. The vss trunk lies between the channel and the C_f bus, and nr leaves R_b above the resistor heads, so no wire crosses the bodies of the array. The wiring load on pd is nearly unchanged. A capacitance-only extraction of both layouts in Magic gives 131 fF on pd now, against 130 fF before.
 
