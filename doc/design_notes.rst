@@ -504,4 +504,4 @@ ff         25.0                    33.8
 7.1 Whole CI run
 ----------------
 
-``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 16 min 53 s of wall time on 8 cores (4,197 s of user time, from ``/usr/bin/time -v``), and ended with SIGNOFF PASS for signoff/hoap.toml and for signoff/core.toml. Of this, the rows of signoff/hoap.toml took 464 s and its planted faults 521 s. The start-up rows over the range run bias_startup and bias_restart at twelve points each, and startup_branch_open now reruns bias_restart at all twelve. The datasheet's electrical characteristics and the README's table come from this run. The run before the start-up rows over the range took 14 min 12 s, with 352 s of rows and 471 s of faults.
+``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 16 min 53 s of wall time on 8 cores (4,197 s of user time, from ``/usr/bin/time -v``), and ended with SIGNOFF PASS for signoff/hoap.toml and for signoff/core.toml. Of this, the rows of signoff/hoap.toml took 464 s and its planted faults 521 s. The start-up rows over the range run bias_startup and bias_restart at twelve points each, and startup_branch_open now reruns bias_restart at all twelve. The datasheet's electrical characteristics and the README's table come from this run. The run before the start-up rows over the range took 14 min 12 s, with 352 s of rows and 471 s of faults. After the records of section 6 and the documents were written, ``.ci/run`` ran again the same way on the final tree: 16 min 21 s (4,029 s of user time), SIGNOFF PASS for both configurations, with a values.csv of signoff/hoap.toml equal to that of the first run line for line.
