@@ -53,7 +53,7 @@ The DAC's new cascode line vcd came from a unit copy whose cascode sat on vcd it
 
 The sense transistor MS2 (10/4, gate on vn) failed inside the specification's range. Released from the zero-current state at ff, 1.08 V, 70 C, the core took 22.3 us on the schematic and 25.3 us on the extracted core against the 20 us of bias_restart. With vn at vss MS2 leaked 28 nA there, more than the 26 nA of the pull-up chain, so kick stayed at 38 mV and only the leakage of MS3 pulled pm down. No NMOS on vn can do better, because at ff, 70 C vn sits at only 58 mV with the core running and the pair's 40/4 diode leaks 582 nA at V_GS = 0.
 
-The sense now comes from the PMOS side. Each attempt below was a hand change of the netlisted schematic, run with ``signoff sim signoff/hoap.toml bias_restart bias_startup --corner C --at vdd=1.08,1.32 --at temp=0,70 --schematic`` at the three corners and with ``signoff sim signoff/hoap.toml tia_psrr --corner ff_1v32_70c --schematic``. The table gives the worst of the twelve points of the range, where the old sense gave 22.3 us, 4.5 us, 26.4 nA and 53.2 dB at ff, 1.08 V, 70 C.
+The sense now comes from the PMOS side. Each attempt below was a hand change of the netlisted schematic, run with ``signoff sim signoff/hoap.toml bias_restart bias_startup --corner C --at vdd=1.08,1.32 --at temp=0,70 --schematic`` at the three corners and with ``signoff sim signoff/hoap.toml tia_psrr --corner ff_1v32_70c --schematic``. The table gives the worst of the twelve points of the range, where the old sense gave 22.3 us, 4.5 us and 26.4 nA at ff, 1.08 V, 70 C and 53.2 dB at ff_1v32_70c.
 
 ================================================================  =========  =========  ========  ========
 Sense (copy into a short diode MS6, mirrored onto kick by MS2)    restart    settle     start-up  PSRR, ff
@@ -71,7 +71,7 @@ H: as G, a 4/4 NMOS as a capacitor on the sense line              3.10 us    5.2
 
 A copy on pm alone (A) never started the core at ss, 1.08 V, 0 C. The kick pulls pm low long before it pulls the cascode gate pcas down, so the copy reads a running core while the cascodes are still off, lets go of kick, and pcas floats back up. The copy therefore carries the same cascode as M3 (B), and passes current only when the mirror does.
 
-With a mirror gain of about 13 (C) the pull-up current held kick at 16 mV to 31 mV at ff, 70 C, rising with the supply, and the leakage of the 0.3/16 pull-downs followed it: S_IB rose from 0.11 to 0.36 %/V and PSRR fell to 44.5 dB. A higher gain (D, D') pinned kick again, but the sense then fired during the supply ramp at ss, 1.08 V with the core near 100 nA, and the core came up from there slowly. Gating the pull-up by the sense line (E) held kick down through the ramp, and the core at ss, 1.08 V, 0 C settled only 62.5 us after it. The fix is a short footer MSF (F). With kick low its drain kfoot floats up, so the pull-downs see a negative V_GS and their leakage no longer follows kick and pm with the supply. On the extracted core at ff, 1.32 V, 70 C kick rests at 7.5 mV and kfoot at 80 mV (a hand rerun of the bias_restart folder).
+With a mirror gain of about 13 (C) the pull-up current held kick at 16 mV to 31 mV at ff, 70 C, rising with the supply, and the leakage of the 0.3/16 pull-downs followed it: S_IB rose from 0.11 to 0.36 %/V and PSRR fell to 44.5 dB. A higher gain (D, D') pinned kick again, but the sense then fired during the supply ramp at ss, 1.08 V while pcas was still within 0.2 V of vdd, kick stayed below 0.4 V, and pcas came down from there at only about 25 mV/us. Gating the pull-up by the sense line (E) held kick down through the ramp, and the core at ss, 1.08 V, 0 C settled only 62.5 us after it. The fix is a short footer MSF (F). With kick low its drain kfoot floats up, so the pull-downs see a negative V_GS and their leakage no longer follows kick and pm with the supply. On the extracted core at ff, 1.32 V, 70 C kick rests at 7.5 mV and kfoot at 80 mV (a hand rerun of the bias_restart folder).
 
 Thirty mismatch samples of F at ff, 1.08 V, 70 C (``signoff sim signoff/hoap.toml bias_restart --corner ff_1v32_70c --at vdd=1.08 --samples 30 --schematic``) all restarted within 4.3 us, but sample 30 left kick at 0.27 V with 93.3 nA in the start-up branch, because the 0.15 um wide diode MS6 sets the mirror gain with a large threshold mismatch. G widens MS6 and MS2 at the same gain, and the same samples gave 41.1 nA to 44.1 nA there and 62.6 nA to 66.2 nA at ff, 1.32 V, 0 C. G lets go of kick earlier at ss, so a 4/4 NMOS whose source and drain are on vss loads the sense line (H), which holds kick until the core carries its current. A 50 fF cap_cmim in its place gave 2.40 us and 5.16 us. H is the present circuit.
 

@@ -69,7 +69,7 @@ The plan was worked through by hand, case by case, before any circuit was drawn.
      - A dead or weak start-up branch passes both start-up rows, because the supply ramp alone starts the core.
      - risks the start-up claim
      - A second start-up bench holds the core in its zero-current state at a steady supply and releases it.
-     - bias_restart (row bias_restart of this project) at three corners, and the planted fault startup_branch_open against it. That fault shows at ss only, because at tt and ff the core leaves its zero-current state within 8 us without help.
+     - bias_restart (row bias_restart of this project), since the start-up repair at the twelve points of supply, temperature and process, and the planted fault startup_branch_open against it. With the present start-up branch open the core restarts in 76 us or not at all within the 100 us run at tt and ss, and at ff, 70 C in 24.5 us to 26.5 us, all against 20 us (signoff sim of the patched copy, extracted core).
    * - S3
      - Settling judged against the formula passes a bias that is still 17 % below its real final value, and never looks at pbias.
      - risks bias_settle
@@ -134,7 +134,7 @@ The supply-rejection work was reviewed after it was built, from a fresh clone, a
      - Released from its zero-current state at ff, 1.08 V, 70 C the core took 25.3 us against the 20 us of bias_restart, in each of 30 mismatch samples, and after the supply ramp 12.6 us at tt, 1.08 V, 70 C. The sense MS2 (10/4, gate on vn) leaked more than the pull-up chain supplies there, and CI ran the start-up benches at the three corners only.
      - blocks a row inside the range
      - The sense is a cascoded PMOS copy of M3 into a short NMOS mirror on kick, with a short footer under the pull-downs and a 4/4 NMOS capacitor on the sense line (design notes, section 1.6). bias_restart, bias_settle_range and startup_off_range run at the twelve points of supply, temperature and process in CI.
-     - The three rows in signoff/hoap.toml with ``at = {vdd = [1.08, 1.32], temp = [0, 70]}``, ``make crossings`` (design notes, section 6.1), 30 mismatch samples at the two worst points and a supply dip and slow ramp at the twelve points (design notes, section 6.7), and both start-up faults remade for the new branch.
+     - The three rows in signoff/hoap.toml with ``at = {vdd = [1.08, 1.32], temp = [0, 70]}``, ``make crossings`` (design notes, section 6.1), 30 mismatch samples at the three points with least margin and a supply dip and slow ramp at the twelve points (design notes, section 6.7), and both start-up faults remade for the new branch.
    * - E4
      - The bias current's supply sensitivity S_IB was 0.065, 0.068 and 0.109 %/V at tt, ss and ff against the plan's 0.05 %/V, and the row held with 3.2 dB to spare at ff only because the amplifier alone has 16 dB more than its budget.
      - minor

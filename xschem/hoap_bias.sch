@@ -238,7 +238,8 @@ C {lab_pin.sym} 2080 -80 0 0 {name=l122 lab=kick}
 C {lab_pin.sym} 2120 -50 0 0 {name=l123 lab=vss_startup}
 C {lab_pin.sym} 2120 -80 0 0 {name=l124 lab=vss}
 T {0.3/0.13 footer: with kick low kfoot floats up, so the leakage of MS3 and MS4 stops
-following kick and pm with the supply (PSRR at ff 44.5 dB without it, MS2 at 2/0.13, schematic)} 2140 -30 0 0 0.2 0.2 {}
+following kick and pm with the supply (PSRR at ff 44.5 dB without it, MS2 at
+2/0.13, schematic)} 2140 -30 0 0 0.2 0.2 {}
 
 T {Start-up sense} 1600 40 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MS5 l=12u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -246,8 +247,9 @@ C {lab_pin.sym} 1720 70 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 1680 100 0 0 {name=l126 lab=pm}
 C {lab_pin.sym} 1720 130 0 0 {name=l127 lab=ys}
 C {lab_pin.sym} 1720 100 0 0 {name=l128 lab=vdd}
-T {0.15/12: copy of M3, 5 nA to 17 nA over the range. A PMOS on pm, so that it leaks picoamperes with
-the core off; an NMOS on vn switches its current by only 2.5 to 6 at ff, 70 C} 1740 60 0 0 0.2 0.2 {}
+T {0.15/12: copy of M3, 5 nA to 17 nA over the range. A PMOS on pm, so that it
+leaks picoamperes with the core off; an NMOS on vn switches its current by only
+2.5 to 6 at ff, 70 C} 1740 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=MS5C l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 170 0 0 {name=l129 lab=ys}
 C {lab_pin.sym} 1680 200 0 0 {name=l130 lab=pcas}
