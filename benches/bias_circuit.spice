@@ -9,7 +9,7 @@ Vcore    vdd vdd_core dc 0
 Vstartup vss_startup 0 dc 0
 xcore    vdd_core 0 pd vref out out ibdac_core vss_startup hoap_core
 Vibdac ibdac_dac ibdac_core dc 0
-xdac   vdd 0 pd ibdac_dac d5 d4 d3 d2 d1 d0 half hoap_idac
+xdac   vdd 0 pd ibdac_dac d5 d4 d3 d2 d1 d0 half vdd hoap_idac
 xlogic vdd 0 d5 d4 d3 d2 d1 d0 half clk logic_levels code=0 half=0
 xcmp   vdd 0 out vref clk cmp hoap_comparator
 xload  vdd 0 out vref cmp channel_loads

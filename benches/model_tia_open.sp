@@ -18,7 +18,7 @@ xcore  vdd 0 pd vref out fb ibdac 0 hoap_core
 Vfb    fb 0 0.35
 Iac    0 pd dc 0 ac 1
 
-xdac   vdd 0 pd ibdac d5 d4 d3 d2 d1 d0 half hoap_idac
+xdac   vdd 0 pd ibdac d5 d4 d3 d2 d1 d0 half vdd hoap_idac
 xlogic vdd 0 d5 d4 d3 d2 d1 d0 half clk logic_levels code=0 half=0
 xcmp   vdd 0 out vref clk cmp hoap_comparator
 xload  vdd 0 out vref cmp channel_loads

@@ -17,7 +17,7 @@ xcore  vdd 0 pd vref out fb ibdac 0 hoap_core
 Vinj   fb out dc 0 ac 0
 Iinj   0 out dc 0 ac 0
 
-xdac   vdd 0 pd ibdac d5 d4 d3 d2 d1 d0 half hoap_idac
+xdac   vdd 0 pd ibdac d5 d4 d3 d2 d1 d0 half vdd hoap_idac
 xlogic vdd 0 d5 d4 d3 d2 d1 d0 half clk logic_levels code=0 half=1
 xcmp   vdd 0 out vref clk cmp hoap_comparator
 xload  vdd 0 out vref cmp channel_loads

@@ -16,7 +16,7 @@ Hoap tia_psrr: supply rejection at the code that cancels 3.5 uA, with its split
 Vdd      vdd       0          {vdd} ac 1
 xcore    vdd 0 pd vref out out ibdac_core 0 hoap_core
 Vsink    ibdac     ibdac_core dc 0
-xdac     vdd 0 idac ibdac d5 d4 d3 d2 d1 d0 half hoap_idac
+xdac     vdd 0 idac ibdac d5 d4 d3 d2 d1 d0 half vdd hoap_idac
 Vdac     idac      pd         dc 0
 xcmp     vdd 0 out vref clk_cmp cmp_latch hoap_comparator
 

@@ -17,18 +17,13 @@ SWITCH_W, SWITCH_L = "0.5u", "0.13u"
 REFERENCE_UNITS = 10
 CASCODE_BIAS_W, CASCODE_BIAS_L = "1u", "80u"
 MIRROR_W, MIRROR_L = "10u", "4u"
+PULLUP_W, PULLUP_L = "0.5u", "0.5u"
+FOOTER_W, FOOTER_L = "1u", "0.13u"
 
 BITS = [5, 4, 3, 2, 1, 0]
 
-# wire loads, fF
-IDAC_WIRE = 50
-GATE_WIRE = 40
-CASCODE_WIRE = 40
-DRIVE_WIRE_BASE = 10
-DRIVE_WIRE_PER_UNIT = 1.5
-
 PORTS = [("iopin", "vdd"), ("iopin", "vss"), ("opin", "idac"), ("iopin", "ibdac"),
-         *(("ipin", f"d{bit}") for bit in BITS), ("ipin", "half")]
+         *(("ipin", f"d{bit}") for bit in BITS), ("ipin", "half"), ("ipin", "en")]
 
 NOTES = [
     "Unit sources: W/L = 1u/40u, one instance each, never m > 1, because copies made with m share one mismatch draw.",
@@ -47,9 +42,14 @@ NOTES = [
     "The copy that feeds vcd has its cascode gate on ibdac, so vcd comes up with the reference current at power-up.",
     "Steering switches: W/L = 0.5u/0.13u PMOS per unit, gate at 0 V when on. A low bit steers its units to vss,",
     "so the supply current does not change with code. Two kit inverters per bit give d_n (output switches) and d_p (dump switches).",
-    "Wire loads (cparasitic): idac bus 50 fF, gate and cascode lines 40 fF each, drive lines 10 fF + 1.5 fF per unit.",
-    "The gate line's load is taken to vdd, so the drawn DAC must route it over a vdd shield: at 1 kHz every 10 fF",
-    "from it to vss would move the DAC current by 0.007 %/V of supply.",
+    "Power-down (en low): Mpullup (0.5u/0.5u PMOS) pulls ibdac to vdd, so that no unit copies anything, and",
+    "Mfooter (1u/0.13u NMOS) under the joined sources of the vcd mirror cuts the two vcd branches. A long NMOS",
+    "leaks far more when off than a short one, so the footer is short: about 1 nA at ff, 70 C, and 0.1 mV across it",
+    "in operation. The pull-up is a PMOS of L = 0.5u, which leaks 0.1 nA into ibdac at ff, 70 C with en high,",
+    "against 1.0 nA at L = 0.13u. Every other path from vdd to vss runs through a unit source, off with ibdac at vdd,",
+    "or through the kit inverters, whose leakage of about 1.7 nA each at ff, 70 C is left.",
+    "The drawn DAC routes the gate line ibdac over a vdd shield: at 1 kHz every 10 fF from it to vss would move",
+    "the DAC current by 0.007 %/V of supply.",
 ]
 
 # =============================================================================
@@ -58,7 +58,6 @@ NOTES = [
 
 PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
 INVERTER = "sg13g2_stdcells/sg13g2_inv_1.sym"
-WIRE_LOAD = "sg13g2_pr/cap_cpara.sym"
 
 
 class Sheet:
@@ -96,11 +95,6 @@ class Sheet:
         self.lines.append(f"C {{{INVERTER}}} {x} {y} 0 0 {{name={name} VDD=vdd VSS=vss prefix=sg13g2_ }}")
         self.label(x - 40, y, net_in)
         self.label(x + 40, y, net_out, flip=True)
-
-    def wire_load(self, name, x, y, net, farads, other="vss"):
-        self.lines.append(f"C {{{WIRE_LOAD}}} {x} {y} 0 0 {{name={name} model=cparasitic C={farads:g}f spiceprefix=X}}")
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, other)
 
     def cell(self, suffix, x, y, w, l, steer_on=None, steer_off=None, out="idac"):
         """Source, cascode and, where steered, the output and dump switches, joined by wires."""
@@ -141,10 +135,12 @@ def schematic():
     for index in range(REFERENCE_UNITS):
         sheet.cell(f"ref{index}", 400 + 200 * index, -200, SOURCE_W, SOURCE_L)
 
-    # wire loads
-    sheet.wire_load("Cidac", 2600, -200, "idac", IDAC_WIRE)
-    sheet.wire_load("Cgate", 2800, -200, "ibdac", GATE_WIRE, "vdd")
-    sheet.wire_load("Ccascode", 3000, -200, "vcd", CASCODE_WIRE)
+    # power-down
+    sheet.text("power-down: ibdac to vdd, vcd mirror footed", 2600, -330)
+    (px, py, _), (_, psy, _) = sheet.pmos("Mpullup", 2600, -200, "ibdac", "en", "vdd", PULLUP_W, PULLUP_L)
+    sheet.label(2620, psy, "vdd", flip=True)
+    sheet.label(px, py, "ibdac", flip=True)
+    sheet.nmos("Mfooter", 2800, 0, "foot_vcd", "en", "vss", FOOTER_W, FOOTER_L)
 
     # cascode bias: a unit copy mirrored into a long diode
     sheet.text("cascode bias vcd", 3200, -330)
@@ -154,8 +150,8 @@ def schematic():
     (cx, cy, _), (_, csy, _) = sheet.pmos("Mcascode_vcd", 3200, -100, "mirror_vcd", "ibdac", "mid_vcd", CASCODE_W, CASCODE_L, CASCODE_FINGERS)
     sheet.label(3220, csy, "mid_vcd", flip=True)
     sheet.label(cx, cy, "mirror_vcd", flip=True)
-    sheet.nmos("Mdiode_vcd", 3200, 0, "mirror_vcd", "mirror_vcd", "vss", MIRROR_W, MIRROR_L)
-    sheet.nmos("Msink_vcd", 3400, 0, "vcd", "mirror_vcd", "vss", MIRROR_W, MIRROR_L)
+    sheet.nmos("Mdiode_vcd", 3200, 0, "mirror_vcd", "mirror_vcd", "foot_vcd", MIRROR_W, MIRROR_L)
+    sheet.nmos("Msink_vcd", 3400, 0, "vcd", "mirror_vcd", "foot_vcd", MIRROR_W, MIRROR_L)
     (bx, by, _), (_, bsy, _) = sheet.pmos("Mbias_vcd", 3400, -200, "vcd", "vcd", "vdd", CASCODE_BIAS_W, CASCODE_BIAS_L)
     sheet.label(3420, bsy, "vdd", flip=True)
     sheet.label(bx, by, "vcd", flip=True)
@@ -168,9 +164,6 @@ def schematic():
         sheet.text(f"{bit}: {count} unit{'s' * (count > 1)}" if bit != "half" else "half: one half unit, I_B/20", -400, y - 130)
         sheet.inverter(f"x{bit}_n", -300, y, bit, f"{bit}_n")
         sheet.inverter(f"x{bit}_p", -300, y + 100, f"{bit}_n", f"{bit}_p")
-        farads = DRIVE_WIRE_BASE + DRIVE_WIRE_PER_UNIT * count
-        sheet.wire_load(f"C{bit}_n", -100, y + 250, f"{bit}_n", farads)
-        sheet.wire_load(f"C{bit}_p", 0, y + 250, f"{bit}_p", farads)
         for index in range(count):
             suffix = "half" if bit == "half" else f"u{unit}"
             sheet.cell(suffix, 200 + 250 * index, y, SOURCE_W, length, f"{bit}_n", f"{bit}_p")

@@ -11,8 +11,9 @@
 * transimpedance core, OTA output and feedback joined here
 xcore vdd vss pd vref out out ibdac vss hoap_core
 
-* ambient cancelling DAC into the photodiode node
-xdac vdd vss pd ibdac d5 d4 d3 d2 d1 d0 half hoap_idac
+* ambient cancelling DAC into the photodiode node, its enable en held at vdd
+* while the channel has no power-down
+xdac vdd vss pd ibdac d5 d4 d3 d2 d1 d0 half vdd hoap_idac
 
 * comparator, out against vref
 xcmp vdd vss out vref clk_cmp cmp_latch hoap_comparator

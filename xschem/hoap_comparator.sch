@@ -106,35 +106,6 @@ C {lab_pin.sym} 1140 -130 0 0 {name=l55 lab=out}
 C {lab_pin.sym} 1260 -150 0 1 {name=l56 lab=qb}
 T {on_n and op_n are both high in reset, so the NAND latch holds} 1100 -80 0 0 0.2 0.2 {}
 
-T {Wire loads} 600 0 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 70 0 0 {name=l71 lab=tail}
-C {lab_pin.sym} 700 130 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 70 0 0 {name=l73 lab=da}
-C {lab_pin.sym} 800 130 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 70 0 0 {name=l57 lab=db}
-C {lab_pin.sym} 900 130 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 100 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 0 {name=l59 lab=on}
-C {lab_pin.sym} 1000 130 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 70 0 0 {name=l61 lab=op}
-C {lab_pin.sym} 1100 130 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 100 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 70 0 0 {name=l63 lab=clkb}
-C {lab_pin.sym} 1200 130 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 100 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1300 70 0 0 {name=l65 lab=qb}
-C {lab_pin.sym} 1300 130 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1400 70 0 0 {name=l67 lab=on_n}
-C {lab_pin.sym} 1400 130 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 100 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 70 0 0 {name=l69 lab=op_n}
-C {lab_pin.sym} 1500 130 0 0 {name=l70 lab=vss}
-
 C {iopin.sym} -200 -660 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -630 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -600 0 0 {name=p3 lab=inp}
