@@ -34,14 +34,21 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	$(XSCHEM) -o $(NETLIST) -N $*.spice $<
 	@grep -q '^\*\*\.ends' $@ || { echo "$@: netlist is cut off"; rm -f $@; exit 1; }
 
-# Magic writes rppd without the EXTBlock marker that the kit's decks need.
-layout: build/layout/hoap_core.gds
+# Each drawn block is one Magic script with the shared shapes, run in
+# build/layout with a log of its own. Magic writes rppd without the EXTBlock
+# marker that the kit's decks need, so the core's GDS gets it added.
+layout: $(CELLS:%=build/layout/%.gds)
 
-build/layout/hoap_core.gds: $(wildcard layout/*.tcl) scripts/add_extblock.py
+build/layout/hoap_core.gds: $(wildcard layout/hoap_core*.tcl) layout/shapes.tcl scripts/add_extblock.py
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/hoap_core.tcl \
-	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	  < /dev/null > hoap_core.log 2>&1 || { tail -20 hoap_core.log; exit 1; }
 	$(PYTHON_EXE) scripts/add_extblock.py $@
+
+build/layout/hoap_idac.gds build/layout/hoap_comparator.gds: build/layout/%.gds: layout/%.tcl layout/shapes.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	  < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 
 rtl: build/rtl/hoap_sar.vvp
 
@@ -91,10 +98,14 @@ crossings: all
 	    --out build/crossings/$$3_channel -j $(JOBS) 2>&1 | tee build/crossings/$$3_channel.log; \
 	done
 
-# 300 fixed-seed samples of each matching bench at its own corner
+# 300 fixed-seed samples of each matching bench at its own corner, on the
+# extracted block alone
 mismatch: all
-	signoff sim $(SIGNOFF) dac_dnl comp_offset --samples 300 --out build/mismatch -j $(JOBS) 2>&1 \
-	  | tee build/mismatch.log
+	@mkdir -p build/mismatch
+	signoff sim signoff/idac.toml dac_dnl --samples 300 --out build/mismatch/idac -j $(JOBS) 2>&1 \
+	  | tee build/mismatch/idac.log
+	signoff sim signoff/comparator.toml comp_offset --samples 300 --out build/mismatch/comparator -j $(JOBS) 2>&1 \
+	  | tee build/mismatch/comparator.log
 
 # the model over 0 to 3.5 uA of ambient in 1 nA steps at each corner
 sweep: all
@@ -127,7 +138,10 @@ test: all
 	python3 tests/test_model_cal.py
 	python3 tests/test_readme_table.py
 	$(PYTHON_EXE) tests/test_layout_rules.py
-	$(PYTHON_EXE) scripts/layout_rules.py --check build/layout/hoap_core.gds
+	@for cell in $(CELLS); do \
+	  echo "layout_rules.py --check build/layout/$$cell.gds"; \
+	  $(PYTHON_EXE) scripts/layout_rules.py --check build/layout/$$cell.gds || exit 1; \
+	done
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit 1; \
