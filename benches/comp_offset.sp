@@ -9,9 +9,10 @@ Hoap comp_offset: comparator offset by a binary search of the input
 
 Vdd    vdd         0    {vdd}
 
-* one decision: high from 1 us to 1.5 us, then low again
-Vclk   clk_source  0    pulse(0 {vdd} 1u 5n 5n 0.5u 20u 1)
-Rclk   clk_source  clk  1k
+* One decision, high from 1 us to 1.5 us. The edges are smooth and driven
+* straight onto clk, because most runs that stopped with "Timestep too small"
+* stopped just after a corner of a piecewise-linear edge through 1 kohm.
+Bclk   clk         0    v = {vdd} * 0.25 * (1 + tanh((time - 1.0025u) / 2n)) * (1 - tanh((time - 1.5075u) / 2n))
 
 Vinn   inn_source  0    0.35
 Rinn   inn_source  inn  1k
@@ -38,11 +39,10 @@ xbuf   outb out vdd 0 sg13g2_buf_1
 * steps over +-32 mV leave 1 uV. An output still between the rails at the end
 * of the high phase is an unresolved decision and stops the search.
 *
-* About one sample in 70 at ss stops with "Timestep too small" at a clock
-* edge, and the same run stops again at the same point. Such a decision is
-* run once more with a 1 ns step limit, which moves the trip point by well
-* under 0.1 mV, and a second stop fails the bench. signoff still voids a
-* sample that reran, because ngspice's error line stays in its log.
+* signoff voids a run whose log holds "Timestep too small" even when a rerun
+* finishes, so every decision runs first with gear and a 1 ns maximum step. A
+* decision that still stops is run once more with a 0.25 ns maximum step,
+* counted as a rerun, and a second stop fails the bench.
 .control
 save v(out) v(vdd) i(vdd)
 set low    = -0.032
@@ -54,18 +54,18 @@ repeat 16
   let vin = 0.35 + mid
   set mid = "$&mid"
   alter vinp dc = $&vin
-  tran 10n 3u
+  tran 10n 3u 0 1n
 
   * stopped run, once more
   let tend = time[length(time) - 1]
   if tend lt 2.999u
-    echo "Rerun: transient stopped at $&tend s, decision at $&vin V run again with gear and a 1 ns maximum step"
+    echo "Rerun: transient stopped at $&tend s, decision at $&vin V run again with a 0.25 ns maximum step"
     let count = $reruns + 1
     set reruns = "$&count"
-    tran 10n 3u 0 1n
+    tran 10n 3u 0 0.25n
     let tend = time[length(time) - 1]
     if tend lt 2.999u
-      echo "Error: transient stopped again at $&tend s with a 1 ns maximum step"
+      echo "Error: transient stopped again at $&tend s with a 0.25 ns maximum step"
       quit 1
     end
   end

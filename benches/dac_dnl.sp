@@ -1,6 +1,6 @@
 * dac_dnl bench
 * -----------------------------------------------------------------------------
-* dac_dnl.sp   hoap_idac DC current at all 64 codes
+* dac_dnl.sp   hoap_idac current at all 64 codes
 * -----------------------------------------------------------------------------
 
 .param vdd=1.2
@@ -27,13 +27,18 @@ bref    ibdac 0 i = 1u * (temper + 273.15) / 300.15 * 2639.17 * abs(i(vrsense)) 
 * Code bits through kit buffers
 * =============================================================================
 
-vcode5 code5 0 0
-vcode4 code4 0 0
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
-vhalf  halfin 0 0
+* The sources count up like a binary counter, one code a slot of 20 us: the
+* first slot holds code 0 with the half-step unit on, the next 64 the codes
+* 0 to 63 with it off.
+.param slot=20u edge=1n
+
+vcode5 code5 0 pulse(0 {vdd} {slot * 33} {edge} {edge} {slot * 32 - edge} {slot * 64})
+vcode4 code4 0 pulse(0 {vdd} {slot * 17} {edge} {edge} {slot * 16 - edge} {slot * 32})
+vcode3 code3 0 pulse(0 {vdd} {slot * 9}  {edge} {edge} {slot * 8 - edge}  {slot * 16})
+vcode2 code2 0 pulse(0 {vdd} {slot * 5}  {edge} {edge} {slot * 4 - edge}  {slot * 8})
+vcode1 code1 0 pulse(0 {vdd} {slot * 3}  {edge} {edge} {slot * 2 - edge}  {slot * 4})
+vcode0 code0 0 pulse(0 {vdd} {slot * 2}  {edge} {edge} {slot - edge}      {slot * 2})
+vhalf  halfin 0 pulse({vdd} 0 {slot} {edge} {edge} {slot * 100} {slot * 200})
 
 xbuffer5 d5   code5  vdd 0 sg13g2_buf_1
 xbuffer4 d4   code4  vdd 0 sg13g2_buf_1
@@ -47,56 +52,36 @@ xbufferh half halfin vdd 0 sg13g2_buf_1
 * Device under test
 * =============================================================================
 
-xdac vdd 0 idac ibdac d5 d4 d3 d2 d1 d0 half hoap_idac
+xdac vdd 0 idac ibdac d5 d4 d3 d2 d1 d0 half vdd hoap_idac
+
+.option method=gear reltol=1e-4
 
 * =============================================================================
 * Code sweep
 * =============================================================================
 
-* Every vector is made before the first analysis, so that it lives in the
-* const plot and keeps its value across the operating points.
+* One transient steps through the codes, and each code's current is read at
+* the end of its slot. A chain of operating points, each started from the
+* previous code's solution, once landed on an equilibrium that the DAC does
+* not hold (code 33 at 3.25 uA against 2.72 uA, vcd 63 mV low), which a
+* transient leaves at once.
 .control
-let code   = 0
-let level  = 0
-let supply = 0
-let output = 0
-op
-let const.supply = v(vdd)
-
-while const.code < 64
-  let const.level = const.supply * (floor(const.code / 32) - 2 * floor(const.code / 64))
-  alter vcode5 dc = const.level
-  let const.level = const.supply * (floor(const.code / 16) - 2 * floor(const.code / 32))
-  alter vcode4 dc = const.level
-  let const.level = const.supply * (floor(const.code / 8) - 2 * floor(const.code / 16))
-  alter vcode3 dc = const.level
-  let const.level = const.supply * (floor(const.code / 4) - 2 * floor(const.code / 8))
-  alter vcode2 dc = const.level
-  let const.level = const.supply * (floor(const.code / 2) - 2 * floor(const.code / 4))
-  alter vcode1 dc = const.level
-  let const.level = const.supply * (const.code - 2 * floor(const.code / 2))
-  alter vcode0 dc = const.level
-  op
-  let const.output = i(vtia)
-  if const.code eq 0
-    echo "$&const.code $&const.output" > idac_codes.txt
+set numdgt=8
+save i(vtia)
+tran 100n 1.3m 0 1u
+let code = 0
+let sample = 0
+while code < 65
+  let sample = (code + 1) * 20u - 200n
+  meas tran current find i(vtia) at=$&sample
+  if code eq 0
+    echo "half $&current" > idac_codes.txt
   else
-    echo "$&const.code $&const.output" >> idac_codes.txt
+    let value = code - 1
+    echo "$&value $&current" >> idac_codes.txt
   end
-  let const.code = const.code + 1
+  let code = code + 1
 end
-
-* half unit
-alter vcode5 dc = 0
-alter vcode4 dc = 0
-alter vcode3 dc = 0
-alter vcode2 dc = 0
-alter vcode1 dc = 0
-alter vcode0 dc = 0
-alter vhalf dc = const.supply
-op
-let const.output = i(vtia)
-echo "half $&const.output" >> idac_codes.txt
 .endc
 
 .end

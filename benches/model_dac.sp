@@ -18,7 +18,7 @@ Hoap model_dac: DAC code currents on the core's own bias
 Vdd    vdd    0    {vdd}
 xcore  vdd 0 pd vref out out ibdac_core 0 hoap_core
 Vbias  ibdac_core ibdac 0
-xdac   vdd 0 idac ibdac d5 d4 d3 d2 d1 d0 half hoap_idac
+xdac   vdd 0 idac ibdac d5 d4 d3 d2 d1 d0 half vdd hoap_idac
 Vdac   idac pd 0
 Vpd    pd 0 {v_ground}
 Vref   vref 0 {v_ground}
@@ -28,13 +28,18 @@ xwire  out 0 cparasitic C=80f
 * Code bits through kit buffers
 * =============================================================================
 
-vcode5 code5 0 0
-vcode4 code4 0 0
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
-vhalf  halfin 0 0
+* The sources count up like a binary counter, one code a slot of 20 us: the
+* first slot holds code 0 with the half-step unit on, the next 64 the codes
+* 0 to 63 with it off.
+.param slot=20u edge=1n
+
+vcode5 code5 0 pulse(0 {vdd} {slot * 33} {edge} {edge} {slot * 32 - edge} {slot * 64})
+vcode4 code4 0 pulse(0 {vdd} {slot * 17} {edge} {edge} {slot * 16 - edge} {slot * 32})
+vcode3 code3 0 pulse(0 {vdd} {slot * 9}  {edge} {edge} {slot * 8 - edge}  {slot * 16})
+vcode2 code2 0 pulse(0 {vdd} {slot * 5}  {edge} {edge} {slot * 4 - edge}  {slot * 8})
+vcode1 code1 0 pulse(0 {vdd} {slot * 3}  {edge} {edge} {slot * 2 - edge}  {slot * 4})
+vcode0 code0 0 pulse(0 {vdd} {slot * 2}  {edge} {edge} {slot - edge}      {slot * 2})
+vhalf  halfin 0 pulse({vdd} 0 {slot} {edge} {edge} {slot * 100} {slot * 200})
 
 xbuffer5 d5   code5  vdd 0 sg13g2_buf_1
 xbuffer4 d4   code4  vdd 0 sg13g2_buf_1
@@ -50,50 +55,26 @@ xbufferh half halfin vdd 0 sg13g2_buf_1
 * Code sweep
 * =============================================================================
 
-* Every vector is made before the first analysis, so that it lives in the
-* const plot and keeps its value across the operating points.
+* One transient steps through the codes, and each code's current is read at
+* the end of its slot, because a chain of operating points can land on an
+* equilibrium that the DAC does not hold.
 .control
 set numdgt=8
-let code   = 0
-let level  = 0
-let supply = 0
-let output = 0
-let i_bias = 0
-op
-let const.supply = v(vdd)
-let const.i_bias = -i(vbias)
-echo "i_bias = $&const.i_bias"
-
-while const.code < 64
-  let const.level = const.supply * (floor(const.code / 32) - 2 * floor(const.code / 64))
-  alter vcode5 dc = const.level
-  let const.level = const.supply * (floor(const.code / 16) - 2 * floor(const.code / 32))
-  alter vcode4 dc = const.level
-  let const.level = const.supply * (floor(const.code / 8) - 2 * floor(const.code / 16))
-  alter vcode3 dc = const.level
-  let const.level = const.supply * (floor(const.code / 4) - 2 * floor(const.code / 8))
-  alter vcode2 dc = const.level
-  let const.level = const.supply * (floor(const.code / 2) - 2 * floor(const.code / 4))
-  alter vcode1 dc = const.level
-  let const.level = const.supply * (const.code - 2 * floor(const.code / 2))
-  alter vcode0 dc = const.level
-  op
-  let const.output = i(vdac)
-  echo "i_code_$&const.code = $&const.output"
-  let const.code = const.code + 1
+save i(vdac) i(vbias)
+tran 100n 1.3m 0 1u
+meas tran bias_current find i(vbias) at=19.8u
+let i_bias = -bias_current
+echo "i_bias = $&i_bias"
+meas tran half_current find i(vdac) at=19.8u
+echo "i_half_total = $&half_current"
+let code = 0
+let sample = 0
+while code < 64
+  let sample = (code + 2) * 20u - 200n
+  meas tran current find i(vdac) at=$&sample
+  echo "i_code_$&code = $&current"
+  let code = code + 1
 end
-
-* half unit alone
-alter vcode5 dc = 0
-alter vcode4 dc = 0
-alter vcode3 dc = 0
-alter vcode2 dc = 0
-alter vcode1 dc = 0
-alter vcode0 dc = 0
-alter vhalf dc = const.supply
-op
-let const.output = i(vdac)
-echo "i_half_total = $&const.output"
 .endc
 
 .end
