@@ -4,9 +4,10 @@
 # -----------------------------------------------------------------------------
 """Usage: plots.py [PLOT ...]
 
-PLOT is one of zt, calibration, noise, dnl, residual and layout, and every plot
-is made when none is named. The PNGs go to doc/plots, and doc/plots/runs.txt
-records the run folder, the command and the netlist behind each of them."""
+PLOT is one of zt, calibration, noise, dnl, residual, layout, layout_idac and
+layout_comparator, and every plot is made when none is named. The PNGs go to
+doc/plots, and doc/plots/runs.txt records the run folder, the command and the
+netlist behind each of them."""
 
 import glob
 import math
@@ -33,9 +34,8 @@ CONFIG      = "signoff/hoap.toml"
 CORNERS     = ["tt_1v20_27c", "ss_1v08_0c", "ff_1v32_70c"]
 TYPICAL     = "tt_1v20_27c"
 RUNS        = "build/plots"
-MISMATCH    = "build/mismatch"
+MISMATCH    = "build/mismatch/idac"
 SWEEP       = "build/sweep/spec/model_sweep_full"
-LAYOUT      = "build/layout/hoap_core.gds"
 IMAGE       = "build/rtl/hoap_sar.vvp"
 PLOT_DIR    = "doc/plots"
 RUNS_FILE   = "doc/plots/runs.txt"
@@ -339,7 +339,7 @@ def mismatch_figures():
         for line in table:
             words = line.strip().split(",")
             match = re.fullmatch(r".* sample (\d+)", words[1]) if len(words) == 5 else None
-            if words[0] == "dac_dnl" and match:
+            if words[0] in ("dac_dnl", "idac_dnl") and match:
                 figures[int(match.group(1))] = float(words[2])
     return figures
 
@@ -386,15 +386,18 @@ def plot_dnl():
     worst = np.abs(curves).max()
     notes = [f"{len(curves)} mismatch samples of the dac_dnl bench at {corner}, end-point LSB as in "
              f"scripts/dnl.py, worst |DNL| {worst:.4f} LSB"]
-    netlist = os.path.join(MISMATCH, "netlists", "hoap_idac.schematic.spice")
+    netlist = os.path.join(MISMATCH, "netlists", "hoap_idac.spice")
     if not os.path.isfile(os.path.join(ROOT, netlist)):
         raise PlotError(f"{netlist} is missing, so the DAC's netlist is not known")
+    with open(os.path.join(ROOT, netlist)) as stream:
+        if "extracted by Magic" not in stream.readline():
+            raise PlotError(f"{netlist} is not the extracted DAC")
     record = [("corner", corner),
               ("runs", f"{MISMATCH}/spec/dac_dnl/{corner}_sample_N, N = 1 to {len(curves)}"),
-              ("command", f"make mismatch, which runs signoff sim {CONFIG} dac_dnl comp_offset "
+              ("command", f"make mismatch, which runs signoff sim signoff/idac.toml dac_dnl "
                           f"--samples 300 --out {MISMATCH}"),
               ("read", "idac_codes.txt of each run"),
-              ("data", f"schematic of hoap_idac ({netlist})")]
+              ("data", f"extracted hoap_idac ({netlist})")]
     return size, [record], notes
 
 
@@ -458,21 +461,26 @@ def plot_residual():
 
 
 # =============================================================================
-# Drawn core
+# Drawn blocks
 # =============================================================================
 
-def plot_layout():
-    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    image = os.path.join(PLOT_DIR, "layout.png")
-    command = [python, "scripts/layout_png.py", LAYOUT, image]
-    text = shlex.join(command)
-    print(f"plots: {text}", flush=True)
-    result = subprocess.run(command, cwd=ROOT)
-    if result.returncode != 0:
-        raise PlotError(f"{text} exited {result.returncode}")
-    size = os.path.getsize(os.path.join(ROOT, image))
-    record = [("layout", LAYOUT), ("command", "make layout"), ("render", text), ("data", "the drawn GDS of hoap_core")]
-    return size, [record], ["hoap_core rendered with the kit's KLayout layer properties"]
+def layout_plot(cell, image_name, width):
+    layout = f"build/layout/{cell}.gds"
+
+    def plot():
+        python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+        image = os.path.join(PLOT_DIR, image_name)
+        command = [python, "scripts/layout_png.py", layout, image, str(width)]
+        text = shlex.join(command)
+        print(f"plots: {text}", flush=True)
+        result = subprocess.run(command, cwd=ROOT)
+        if result.returncode != 0:
+            raise PlotError(f"{text} exited {result.returncode}")
+        size = os.path.getsize(os.path.join(ROOT, image))
+        record = [("layout", layout), ("command", "make layout"), ("render", text), ("data", f"the drawn GDS of {cell}")]
+        return size, [record], [f"{cell} rendered with the kit's KLayout layer properties"]
+
+    return plot
 
 
 # =============================================================================
@@ -480,12 +488,14 @@ def plot_layout():
 # =============================================================================
 
 PLOTS = {
-    "zt":          ("zt_frequency.png",   plot_zt),
-    "calibration": ("calibration.png",    plot_calibration),
-    "noise":       ("noise.png",          plot_noise),
-    "dnl":         ("dnl.png",            plot_dnl),
-    "residual":    ("model_residual.png", plot_residual),
-    "layout":      ("layout.png",         plot_layout),
+    "zt":                ("zt_frequency.png",       plot_zt),
+    "calibration":       ("calibration.png",        plot_calibration),
+    "noise":             ("noise.png",              plot_noise),
+    "dnl":               ("dnl.png",                plot_dnl),
+    "residual":          ("model_residual.png",     plot_residual),
+    "layout":            ("layout.png",             layout_plot("hoap_core", "layout.png", 900)),
+    "layout_idac":       ("layout_idac.png",        layout_plot("hoap_idac", "layout_idac.png", 600)),
+    "layout_comparator": ("layout_comparator.png",  layout_plot("hoap_comparator", "layout_comparator.png", 360)),
 }
 
 HEADER = """\

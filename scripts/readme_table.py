@@ -44,6 +44,10 @@ BLOCKS = {
     "comp_offset":       "hoap_comparator",
 }
 PREFIXES     = {"model_": "model", "sar_": "logic"}
+
+# The benches of the core's rows hold the DAC too, and most of them the
+# comparator, so such a row is on extracted blocks once all three are drawn.
+DRAWN        = ("hoap_core", "hoap_idac", "hoap_comparator")
 UNITS        = {"kohm": "kΩ", "us": "µs", "uA": "µA", "nA": "nA", "deg": "°", "pA/rtHz": "pA/√Hz"}
 
 
@@ -180,7 +184,10 @@ def source(row, netlists, measured):
     if block is None:
         raise TableError(f"row {row['name']} has no block in BLOCKS, so its source is not known")
     if os.path.isfile(os.path.join(netlists, f"{block}.spice")):
-        return "extracted core" if block == "hoap_core" else f"extracted {block}"
+        if block != "hoap_core":
+            return f"extracted {block}"
+        drawn = [name for name in DRAWN if os.path.isfile(os.path.join(netlists, f"{name}.spice"))]
+        return "extracted blocks" if len(drawn) == len(DRAWN) else "extracted core"
     if os.path.isfile(os.path.join(netlists, f"{block}.schematic.spice")):
         return "schematic"
     if measured:
