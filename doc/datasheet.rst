@@ -11,7 +11,7 @@ Hoap receive channel
 
 Hoap is the receive channel of a wearable heart-rate chip on IHP SG13G2. A 500 kΩ transimpedance amplifier holds the photodiode at a 0.35 V virtual ground, and at power-up a 6-bit current DAC, set by a successive-approximation search, cancels the ambient photocurrent. The output then rests within half a DAC step of 0.35 V, and the swing above it is left for the pulsatile LED signal. The channel runs from 1.08 V to 1.32 V over 0 °C to 70 °C on sg13_lv devices, the kit's rppd resistors and its cap_cmim capacitors.
 
-The design rests on ratio tracking. A beta multiplier with K = 4 sets the bias current to about 1.16·U_T·ln K / R_b, and the DAC step is a tenth of it. R_b is an rppd unit of the same width and orientation as the units of R_f, drawn in the same array, so the output step I_LSB·R_f does not move with the sheet resistance of rppd. It grows with absolute temperature only, together with the bias current. The table below gives the output step at the corners and at the two crossings in which the passives run against the transistors, from the block simulations of the model (section 8), with the extracted core and the DAC as a schematic: the corners from the CI run, the crossings from model_cal run alone there (``signoff sim benches/crossings.toml model_cal --corner ... --at iamb=2.35e-6``).
+The design rests on ratio tracking. A beta multiplier with K = 4 sets the bias current to about 1.16·U_T·ln K / R_b, and the DAC step is a tenth of it. R_b is an rppd unit of the same width and orientation as the units of R_f, drawn in the same array, so the output step I_LSB·R_f does not move with the sheet resistance of rppd. It grows with absolute temperature only, together with the bias current. The table below gives the output step at the corners and at the two crossings in which the passives run against the transistors, from the block simulations of the model (section 8) on the extracted blocks: the corners from ``make sweep``, the crossings from model_cal run alone there (``signoff sim benches/crossings.toml model_cal --corner ... --at iamb=2.35e-6``).
 
 ================================  ========  ==========  ===========
 Corner                            R_f, kΩ   step, nA    step at out
@@ -19,16 +19,16 @@ Corner                            R_f, kΩ   step, nA    step at out
 tt, 1.20 V, 27 °C                 496.74    95.72       47.5 mV
 ss, 1.08 V, 0 °C, wcs passives    544.03    79.00       43.0 mV
 ss, 1.08 V, 0 °C, bcs passives    445.26    97.95       43.6 mV
-ff, 1.32 V, 70 °C, bcs passives   450.70    142.95      64.4 mV
-ff, 1.32 V, 70 °C, wcs passives   550.69    120.44      66.3 mV
+ff, 1.32 V, 70 °C, bcs passives   450.70    142.85      64.4 mV
+ff, 1.32 V, 70 °C, wcs passives   550.69    120.33      66.3 mV
 ================================  ========  ==========  ===========
 
-R_f moves by 18 % between the passive corners, while the output step moves by 1 % to 3 %. The half-step unit, switched on by done after the search, then centres the residual, so the trimmed output lies within about half a step of 0.35 V, 41 mV at the hot corner in the model's 10 nA sweep.
+R_f moves by 18 % between the passive corners, while the output step moves by 1 % to 3 %. The half-step unit, switched on by done after the search, then centres the residual, so the trimmed output lies within about half a step of 0.35 V, 43 mV at the hot corner in the model's 10 nA sweep.
 
 2 Block diagram
 ===============
 
-The channel is shown below. hoap_core contains the bias, the OTA and the feedback network and is the drawn block. The DAC and the comparator are xschem schematics, and hoap_afe, a hand-written SPICE subcircuit, joins them and buffers every digital crossing with a kit cell. hoap_sar is synthesisable SystemVerilog.
+The channel is shown below. hoap_core contains the bias, the OTA and the feedback network. hoap_core, the DAC hoap_idac and the comparator hoap_comparator are drawn blocks whose leaves are xschem schematics, and hoap_afe, a hand-written SPICE subcircuit, joins them and buffers every digital crossing with a kit cell. hoap_sar is synthesisable SystemVerilog.
 
 ::
 
@@ -98,29 +98,29 @@ supply ramp             10 µs               rst_n released 2 µs after its end
 5 Electrical characteristics
 ============================
 
-The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, in the CI run of a fresh clone of the sources as committed here (design notes, section 7.1). Every bench that holds hoap_core simulates its extracted netlist, with the DAC, the comparator and the kit buffers as schematics. dac_dnl and comp_offset judge the schematics of the DAC and the comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 8). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The limits are the specification's.
+The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, in the CI run of a fresh clone of the sources as committed here (design notes, section 7.1). Every bench simulates the extracted netlists of hoap_core, hoap_idac and hoap_comparator, with the kit buffers as the kit's netlists. dac_dnl and comp_offset judge the extracted DAC and comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 8). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The limits are the specification's.
 
 =================================  ========  ========  ========  ===============  ==============
 Parameter                          Min       Typ       Max       Limit            Source
 =================================  ========  ========  ========  ===============  ==============
-transimpedance at 100 Hz, kΩ       450.7     496.7     544.0     375 to 625       extracted core
-−3 dB bandwidth, kHz               13.46     16.23     19.86     ≥ 10             extracted core
-loop phase margin, °               65.1      68.8      71.7      ≥ 55             extracted core
-input noise at 1 kHz, pA/√Hz       0.313     0.345     0.406     ≤ 0.5            extracted core
-PSRR at 1 kHz, dB                  54.4      57.1      57.1      ≥ 50 (stretch)   extracted core
-bias settling after ramp, µs       1.48      2.55      6.21      ≤ 20             extracted core
-start-up branch current, nA        26.1      39.8      55.7      ≤ 100            extracted core
-bias restart from zero, µs         1.32      2.83      3.61      ≤ 20 (own row)   extracted core
-settling over the range, µs        0.51      5.16      6.21      ≤ 20 (own row)   extracted core
-start-up current over range, nA    23.3      52.1      63.7      ≤ 100 (own row)  extracted core
-calibration done, µs               650.0     650.0     650.0     ≤ 1000           extracted core
-output error after trim, mV        2.9       25.4      25.4      ≤ 100            extracted core
-pulse transimpedance, kΩ           450.7     496.8     544.0     375 to 625       extracted core
-supply current, µA                           19.69               ≤ 50             extracted core
-DAC DNL, 30 samples, LSB                               0.0957    ≤ 0.5            schematic
-comparator offset sigma, mV                            1.95      ≤ 10             schematic
+transimpedance at 100 Hz, kΩ       450.7     496.7     544.0     375 to 625       extracted
+−3 dB bandwidth, kHz               13.46     16.23     19.86     ≥ 10             extracted
+loop phase margin, °               65.1      68.8      71.7      ≥ 55             extracted
+input noise at 1 kHz, pA/√Hz       0.313     0.345     0.406     ≤ 0.5            extracted
+PSRR at 1 kHz, dB                  52.9      55.7      55.7      ≥ 50 (stretch)   extracted
+bias settling after ramp, µs       1.48      2.55      6.21      ≤ 20             extracted
+start-up branch current, nA        26.1      39.8      55.7      ≤ 100            extracted
+bias restart from zero, µs         1.33      2.83      3.63      ≤ 20 (own row)   extracted
+settling over the range, µs        0.51      5.20      6.21      ≤ 20 (own row)   extracted
+start-up current over range, nA    23.3      52.1      63.7      ≤ 100 (own row)  extracted
+calibration done, µs               650.0     650.0     650.0     ≤ 1000           extracted
+output error after trim, mV        2.9       25.4      25.4      ≤ 100            extracted
+pulse transimpedance, kΩ           450.7     496.8     544.0     375 to 625       extracted
+supply current, µA                           19.69               ≤ 50             extracted
+DAC DNL, 30 samples, LSB                               0.0926    ≤ 0.5            extracted
+comparator offset sigma, mV                            2.31      ≤ 10             extracted
 model code against transistors     0         0         0         ≤ 1 LSB          model
-model residual, 10 nA sweep, mV    25.3      30.4      41.2      ≤ 100 (own row)  model
+model residual, 10 nA sweep, mV    26.3      31.1      42.5      ≤ 100 (own row)  model
 codes never returned               0         0         0         0 (own row)      model
 =================================  ========  ========  ========  ===============  ==============
 
@@ -129,46 +129,46 @@ The restart and the two rows over the range are run at the four ends of the supp
 5.1 Start-up
 ------------
 
-The bias leaves its zero-current state through its own start-up branch. An always-on pull-up of three 0.15/60 PMOS charges the node kick, which pulls the mirror gate and the cascode gate of the reference down. A 0.15/12 PMOS copy of the mirror with its own cascode senses the core's current, and a short NMOS mirror with a gain of about 13 then holds kick at vss. The copy carries at most 5 pA while the core is off and 5 nA to 17 nA once it runs, so kick stays at 0.94 V or more with the core off and below 12 mV with the core running, at every point of the range (schematic, design notes, section 6.7). The copy's current returns through the start-up branch's own pin and counts in the start-up branch current. The table below gives the start-up at the twelve points of the range from the same sign-off run, on the extracted core. Restart is the time from the zero-current state at a steady supply, settling the time after the end of a 10 µs supply ramp, both until every bias output lies within 10 % of its final value.
+The bias leaves its zero-current state through its own start-up branch. An always-on pull-up of three 0.15/60 PMOS charges the node kick, which pulls the mirror gate and the cascode gate of the reference down. A 0.15/12 PMOS copy of the mirror with its own cascode senses the core's current, and a short NMOS mirror with a gain of about 13 then holds kick at vss. The copy carries at most 5 pA while the core is off and 5 nA to 17 nA once it runs, so kick stays at 0.94 V or more with the core off and below 12 mV with the core running, at every point of the range (schematic, design notes, section 6.7). The copy's current returns through the start-up branch's own pin and counts in the start-up branch current. The table below gives the start-up at the twelve points of the range from the same sign-off run, on the extracted blocks. Restart is the time from the zero-current state at a steady supply, settling the time after the end of a 10 µs supply ramp, both until every bias output lies within 10 % of its final value.
 
 =======  ======  ======  =========  ============  ===============
 Process  Supply  Temp.   Restart,   Settling,     Start-up
                          µs         µs            branch, nA
 =======  ======  ======  =========  ============  ===============
-tt       1.08 V  0 °C         2.83          3.74             33.8
+tt       1.08 V  0 °C         2.83          3.72             33.8
 tt       1.32 V  0 °C         2.37          2.28             52.1
-tt       1.08 V  70 °C        2.44          5.16             30.3
-tt       1.32 V  70 °C        2.20          3.13             44.5
-ss       1.08 V  0 °C         3.61          6.21             26.1
-ss       1.32 V  0 °C         3.07          4.12             43.4
-ss       1.08 V  70 °C        3.49          6.10             23.3
+tt       1.08 V  70 °C        2.45          5.20             30.3
+tt       1.32 V  70 °C        2.21          3.12             44.5
+ss       1.08 V  0 °C         3.63          6.21             26.1
+ss       1.32 V  0 °C         3.03          4.11             43.4
+ss       1.08 V  70 °C        3.47          6.10             23.3
 ss       1.32 V  70 °C        3.06          3.36             36.6
-ff       1.08 V  0 °C         2.10          2.07             45.2
-ff       1.32 V  0 °C         1.85          0.51             63.7
-ff       1.08 V  70 °C        1.32          3.11             41.2
+ff       1.08 V  0 °C         2.06          2.07             45.2
+ff       1.32 V  0 °C         1.83          0.51             63.7
+ff       1.08 V  70 °C        1.33          3.11             41.2
 ff       1.32 V  70 °C        1.81          1.48             55.7
 =======  ======  ======  =========  ============  ===============
 
 6 Typical characteristics
 =========================
 
-The plots are made by ``make plots`` (scripts/plots.py), which names the run behind each of them in doc/plots/runs.txt. The transimpedance against frequency at the three corners is shown below. It comes from the tia_ac bench on the extracted core at code 0.
+The plots are made by ``make plots`` (scripts/plots.py), which names the run behind each of them in doc/plots/runs.txt. The transimpedance against frequency at the three corners is shown below. It comes from the tia_ac bench on the extracted blocks at code 0.
 
 .. figure:: plots/zt_frequency.png
 
-   Transimpedance against frequency, extracted core
+   Transimpedance against frequency, extracted blocks
 
-The input-referred current noise is shown below, from the tia_noise bench with a swept .noise analysis added, on the extracted core with the photodiode dark and the half-step unit on.
+The input-referred current noise is shown below, from the tia_noise bench with a swept .noise analysis added, on the extracted blocks with the photodiode dark and the half-step unit on.
 
 .. figure:: plots/noise.png
 
-   Input current noise density, estimate from .noise, extracted core
+   Input current noise density, estimate from .noise, extracted blocks
 
-The DNL of the DAC over the 300 fixed-seed mismatch samples of ``make mismatch`` at ss, 1.08 V and 0 °C is shown below. The worst sample reaches 0.1227 LSB. The DAC is a schematic with estimated wire loads.
+The DNL of the DAC over the 300 fixed-seed mismatch samples of ``make mismatch`` at ss, 1.08 V and 0 °C is shown below. The worst sample reaches 0.1022 LSB. The DAC is the extracted netlist of the drawn array.
 
 .. figure:: plots/dnl.png
 
-   DAC DNL against code, 300 mismatch samples, schematic
+   DAC DNL against code, 300 mismatch samples, extracted DAC
 
 7 Calibration
 =============
@@ -187,11 +187,11 @@ output settled, 5 τ with τ ≤ 11.8 µs       ≤ 710 µs
 specification                              1000 µs
 =========================================  ==========
 
-A calibration against 2.35 µA of ambient at tt is shown below, with a 0.5 µA pulse after it. The code steps through 32, 16, 24, 20, 22 and ends at 23, and the pulse lifts out by 248 mV, which is 496.8 kΩ.
+A calibration against 2.35 µA of ambient at tt is shown below, with a 0.5 µA pulse after it. The code steps through 32, 16, 24, 28, 26, 25 and ends at 24, and the pulse lifts out by 248 mV, which is 496.8 kΩ.
 
 .. figure:: plots/calibration.png
 
-   Calibration at tt with 2.35 µA of ambient, extracted core, logic under d_cosim
+   Calibration at tt with 2.35 µA of ambient, extracted blocks, logic under d_cosim
 
 8 Real-number model
 ===================
@@ -203,27 +203,27 @@ The model in model/ is written in SystemVerilog with real numbers, one block a f
 * hoap_tia_model holds pd at the virtual ground V_G while out lies inside its limits, and out settles towards V_G + R_f·(I_amb + I_dark − I_DAC) with τ = R_f·C_f. When out reaches out_high or out_low, out stays there and pd moves towards out + R_f·(I_DAC − I_amb − I_dark) with τ = R_f·(C_f + C_in), held between the photodiode's forward clamp pd_low and the DAC's compliance pd_high. The loop closes again when pd crosses V_G.
 * hoap_comparator_model sets cmp to out > vref + V_OS at the rising edge of clkc.
 
-The stage is solved with a fixed 100 ns step by the exact update of a first-order system. Every parameter is read at run time from a parameter file (``+model_params=FILE``) with one ``name value`` line each, and a missing, repeated, unknown or unreadable entry stops the run. scripts/model_cal.py writes the file from block simulations at the corner, through the same netlists as every other bench: model_tia (V_G, I_dark, R_f from the transimpedance at 10 Hz, C_f from the −3 dB frequency, and the limits from two railed operating points), model_tia_open (C_in from the admittance of pd with the loop open), model_dac (the 64 code currents, the half-step unit and I_B on the core's own bias, into V_G), and model_comp (V_OS). The table below gives the parameters at the corners, from the model_cal runs at 2.35 µA.
+The stage is solved with a fixed 100 ns step by the exact update of a first-order system. Every parameter is read at run time from a parameter file (``+model_params=FILE``) with one ``name value`` line each, and a missing, repeated, unknown or unreadable entry stops the run. scripts/model_cal.py writes the file from block simulations at the corner, through the same netlists as every other bench: model_tia (V_G, I_dark, R_f from the transimpedance at 10 Hz, C_f from the −3 dB frequency, and the limits from two railed operating points), model_tia_open (C_in from the admittance of pd with the loop open), model_dac (the 64 code currents, the half-step unit and I_B on the core's own bias, into V_G), and model_comp (V_OS). The table below gives the parameters at the corners, from the block simulations of ``make sweep`` (design notes, section 6.5), which model_cal repeats in the sign-off run.
 
 ===============  ==========  ==========  ==========
 Parameter        tt          ss          ff
 ===============  ==========  ==========  ==========
-I_B              0.9649 µA   0.7930 µA   1.4569 µA
-DAC step         95.72 nA    79.00 nA    142.95 nA
+I_B              0.9648 µA   0.7930 µA   1.4558 µA
+DAC step         95.72 nA    79.00 nA    142.85 nA
 I_half           0.490 LSB   0.490 LSB   0.488 LSB
 R_f              496.74 kΩ   544.03 kΩ   450.70 kΩ
 C_f              19.74 pF    21.74 pF    17.78 pF
-C_in             10.97 pF    11.18 pF    11.14 pF
+C_in             10.94 pF    11.15 pF    11.12 pF
 V_G              349.98 mV   350.00 mV   349.97 mV
 out_low          6.9 mV      5.6 mV      11.5 mV
-out_high         1.169 V     1.048 V     1.294 V
+out_high         1.168 V     1.048 V     1.294 V
 pd_low           −0.489 V    −0.578 V    −0.287 V
 pd_high          1.145 V     1.032 V     1.262 V
 I_dark           1.000 nA    0.154 nA    19.70 nA
-V_OS             6.195 mV    3.461 mV    8.211 mV
+V_OS             7.289 mV    4.055 mV    9.898 mV
 ===============  ==========  ==========  ==========
 
-C_f is the value that gives the model the channel's own bandwidth, and it lies within 1.3 % of the drawn 20 pF at tt. V_OS is the comparator's trip point in out − vref, taken 10 ns before the clock edge with the comparator wired in hoap_afe as in the channel, on the extracted core. It holds the kickback offset, which arises because out is held by the OTA and 2 pF while vref sits behind the bench's 1 kΩ. The static offset of comp_offset, with 1 kΩ on both inputs, is 0.000, −0.002 and 0.305 mV, and the corners carry no mismatch.
+C_f is the value that gives the model the channel's own bandwidth, and it lies within 1.3 % of the drawn 20 pF at tt. V_OS is the comparator's trip point in out − vref, taken 10 ns before the clock edge with the comparator wired in hoap_afe as in the channel, on the extracted blocks. It holds the kickback offset, which arises because out is held by the OTA and 2 pF while vref sits behind the bench's 1 kΩ. The static offset of comp_offset, with 1 kΩ on both inputs, is −0.301, 0.475 and −0.234 mV on the extracted comparator, and the corners carry no mismatch.
 
 The model_cal bench runs the block simulations, the transistor channel with the logic under d_cosim at 2.35 µA of ambient, and the model at the same ambient, and prints code_error. The final codes are given in the table below.
 
@@ -237,7 +237,7 @@ ff         16                   16     0
 
 The thresholds of design notes section 6.4, where at ss the channel and the model changed from code 28 to 29 within 1 nA of each other, were found before the bias was redesigned for supply rejection and have not been searched again on it.
 
-The model_sweep bench runs the model over 0 to 3.5 µA in 10 nA steps at each corner in CI and prints the worst residual and the codes that the search never returns. ``make sweep`` runs the same in 1 nA steps, 3501 calibrations a corner, shown below from a run before the bias was redesigned for supply rejection. The worst residual there was 31.2 mV at tt, 27.0 mV at ss and 39.8 mV at ff, and every code from 0 to the one returned at 3.5 µA (35, 43 and 25) was returned. In the CI run on the final bias the 10 nA sweep gives 30.4, 25.3 and 41.2 mV with no code missing.
+The model_sweep bench runs the model over 0 to 3.5 µA in 10 nA steps at each corner in CI and prints the worst residual and the codes that the search never returns. ``make sweep`` runs the same in 1 nA steps, 3501 calibrations a corner, shown below, with parameters from the extracted blocks (design notes, section 6.5). The worst residual there is 32.0 mV at tt, 26.9 mV at ss and 42.9 mV at ff, and every code from 0 to the one returned at 3.5 µA (36, 44 and 24) is returned. In the sign-off run the 10 nA sweep gives 31.1, 26.3 and 42.5 mV with no code missing.
 
 .. figure:: plots/model_residual.png
 
@@ -263,19 +263,31 @@ sar_bench runs the model with ideal parameters (tests/cases/ideal.params) at bot
 10 Layout
 =========
 
-hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 308.7 µm by 200.9 µm (62,024 µm², the area figure of ``signoff run signoff/core.toml -j 2``). The rppd array, which holds the eleven units of R_f with R_b and the five segments of R_x among them, stands at the left edge. The OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. All five capacitors of the feedback network and the amplifier are equal cap_cmim units. The bias group occupies 98.3 µm by 90.9 µm of its slot, and the build stops with an error if the group outgrows the slot. The input pair and the K = 4 pair are common-centroid arrays with dummies, and the PMOS mirror of the bias is interleaved with its cascodes and dummies in one column. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS, and is extracted with capacitances only (signoff/core.toml). In the same run, the loop of the extracted core alone (core_loop) gives 68.6°, 71.5° and 64.9° of phase margin at tt, ss and ff. The own measurement of LU.b gives a worst tie distance of 11.47 µm over 43 N+ areas, and the wide-metal spacing measurement finds no violation over 38 wide-line pairs.
+hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 308.7 µm by 200.9 µm (62,024 µm², the area figure of ``signoff run signoff/core.toml -j 2``). The rppd array, which holds the eleven units of R_f with R_b and the five segments of R_x among them, stands at the left edge. The OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. All five capacitors of the feedback network and the amplifier are equal cap_cmim units. The bias group occupies 98.3 µm by 90.9 µm of its slot, and the build stops with an error if the group outgrows the slot. The input pair and the K = 4 pair are common-centroid arrays with dummies, and the PMOS mirror of the bias is interleaved with its cascodes and dummies in one column. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS, and is extracted with capacitances only (signoff/core.toml). In the same run, the loop of the extracted core alone (core_loop) gives 68.6°, 71.5° and 64.9° of phase margin at tt, ss and ff. The own measurement of LU.b gives a worst tie distance of 11.47 µm over 43 N+ areas, and the wide-metal spacing measurement finds no violation over 38 wide-line pairs. On the DAC it gives 5.80 µm over 17 N+ areas and no violation over 432 pairs, and on the comparator 3.10 µm over 11 N+ areas and no violation over 37 pairs.
 
 .. figure:: plots/layout.png
 
    hoap_core, 308.7 µm by 200.9 µm
 
+hoap_idac is drawn by layout/hoap_idac.tcl, 133.6 µm by 158.0 µm (21,114 µm², the area figure of ``signoff run signoff/idac.toml``). Its 75 unit cells, each a 1/40 source with its 2/2 cascode, stand in 39 rows of two columns inside one n-well, every unit an instance of its own. The 32 units of d5 and the 16 of d4 form groups placed point-symmetric about the array centre, the smaller groups, the ten reference units and the vcd copy lie near the centre, and a ring of dummy units closes the array. The steering pairs stand in a column to the right of the array, and the 14 kit inverters in a row below them. The idac line runs with a vss line between it and the digital lines, and the gate line ibdac runs under vdd bands over the array. The block is clean in DRC, matches in LVS and is extracted with capacitances only, and its own row idac_dnl gives 0.0926 LSB at worst over 30 samples at ss on the extracted netlist. The DAC carries a power-down input en, held at vdd by hoap_afe: with en low it pulls ibdac to vdd and cuts the vcd branch with a short footer, and the extracted DAC then draws 28.9 nA at ff, 1.32 V, 70 °C, most of it in the kit inverters (design notes, section 8.1).
+
+.. figure:: plots/layout_idac.png
+
+   hoap_idac, 133.6 µm by 158.0 µm
+
+hoap_comparator is drawn by layout/hoap_comparator.tcl, 22.0 µm by 35.3 µm (776.6 µm²). It is mirror-symmetric about one centre line: the input pair is one row of single fingers in the order dummy, A, B, B, A, dummy, and the latch, tail and reset devices are placed as mirror images with the clock routed alike to both halves. The kit cells stand in a row at the foot. Its own row comparator_offset gives a sigma of 2.31 mV over 30 samples at ss on the extracted netlist.
+
+.. figure:: plots/layout_comparator.png
+
+   hoap_comparator, 22.0 µm by 35.3 µm
+
 11 Not met and not built
 ========================
 
-Every row of the specification is met. The bias current moves by 0.061 to 0.069 %/V with the supply against the plan's budget of 0.05 %/V, which the amplifier's own rejection covers (design notes, sections 2.2 and 5.16).
+Every row of the specification is met. The bias current moves by 0.056 to 0.069 %/V with the supply against the plan's budget of 0.05 %/V, which the amplifier's own rejection covers (design notes, sections 2.2 and 5.16). The drawn DAC's gate line couples about 41 fF to nodes that do not follow vdd, which costs 1.5 dB of supply rejection at ss (design notes, section 8.3).
 
-The own measurement of LU.b and of the wide-metal spacing rules reads the drawn GDS alone, so it is no sign-off row. ``make test`` runs it with ``--check`` on the drawn core and fails on a violation.
+The own measurement of LU.b and of the wide-metal spacing rules reads the drawn GDS alone, so it is no sign-off row. ``make test`` runs it with ``--check`` on the three drawn blocks and fails on a violation.
 
-Some transient runs of the comparator stop with "Timestep too small" at a clock edge, in five mismatch samples run outside CI (design notes, sections 3.2 and 6). The offset bench runs such a decision once more with a 1 ns maximum step, but signoff still counts the sample as a failed run. Every run in CI finishes without a rerun.
+Some transient runs of the comparator stop with "Timestep too small", about one mismatch sample in 150 at ss on the extracted comparator (design notes, sections 3.3 and 6.2). The offset bench runs such a decision once more with a 0.25 ns maximum step, but signoff still counts the sample as a failed run. Every run in CI finishes without a rerun.
 
-The DAC and the comparator are not drawn, and the channel's benches simulate them as schematics with estimated wire loads. The second LED channel with time-multiplexed cancellation is not built.
+The DAC's power-down input is held on, and the channel has no enable yet. The second LED channel with time-multiplexed cancellation is not built.

@@ -6,7 +6,7 @@
 Design notes
 ============
 
-Each note below is a failure that a simulation or a layout check showed while the channel was designed, with its cause and the fix that the design now carries. Figures in sections 1 to 4 are from the schematic with estimated wire loads, at the corner named. From section 5 on, each figure says whether it comes from the schematic or from the extracted core. Section 6 records the runs made outside CI, failures included.
+Each note below is a failure that a simulation or a layout check showed while the channel was designed, with its cause and the fix that the design now carries. Figures in sections 1 to 4 are from the schematic with estimated wire loads, at the corner named. From section 5 on, each figure says whether it comes from the schematic or from extracted layout, and which blocks were extracted. Section 6 records the runs made outside CI, failures included.
 
 1 Bias
 ======
@@ -132,6 +132,22 @@ The binary search still meets the failure in about one sample in 70 at ss (secti
 
 Note that signoff voids every run whose log holds an ngspice error, and the "Timestep too small" of the first run stays in the log after a rerun that finished. signoff therefore still counts a sample that reran as a failed run and leaves the row not measured, and the offset of such a sample can be read only from its run.log. The 30 samples of the CI row need no rerun and give a sigma of 1.947 mV at ss, on the schematic (``signoff sim signoff/hoap.toml comp_offset --corner ss_1v08_0c --samples 30``).
 
+3.3 First runs that still stopped
+---------------------------------
+
+signoff voids a run whose log holds "Timestep too small" even when the decision's rerun finishes, so a rerun cannot save a CI sample, and the first run of each decision was moved to gear with a 1 ns maximum step, which had not stopped in 20 samples. Over 30 samples at ss on the schematic (``signoff sim signoff/hoap.toml comp_offset --corner ss_1v08_0c``) sample 26 still stopped with that setting, at 1.00583 us, just after the 1.005 us corner of the clock's piecewise-linear edge, with clk named as the node in trouble. The earlier stops had come a few nanoseconds after an edge corner as well. Each setting below was then run over the 300 samples of ``make mismatch`` on the extracted comparator at ss, together with the 30 samples of comp_offset in signoff/hoap.toml, whose netlist holds the kit buffer on the output as a schematic and therefore draws other mismatch for the same seed.
+
+==============================================================  ==============  ===================  ============
+First run of each decision                                      Stops in 300    Stops in CI          Sigma of 300
+==============================================================  ==============  ===================  ============
+gear, piecewise-linear edge through 1 kohm (earlier schematic)  4               0 of 30              2.127 mV
+as above with a 1 ns step (schematic, 30 samples)               1 of 30         \-                   \-
+gear, 1 ns step, smooth edge (tanh of 2 ns) through 1 kohm      1 (sample 82)   1 of 60 (sample 30)  2.170 mV
+gear, 1 ns step, smooth edge driven straight onto clk           2 (71 and 183)  0 of 60              2.168 mV
+==============================================================  ==============  ===================  ============
+
+Every setting stopped in some sample. The stops move to other samples with every change of setting or netlist, and one came at 126 ns, far from any edge, with inn named as the node in trouble. The bench keeps the last setting, which finishes every sample of both CI rows, and its record gives the rate that remains, about 1 in 150. Backward Euler (gear with maxord 1) finished all four samples that had stopped, but moved the offsets of six other samples by up to 0.83 mV, and reltol 1e-3 for a whole search moved sample 82 from -0.37 mV to 5.13 mV, so neither serves. A decision that still stops now runs once more with a 0.25 ns maximum step and is counted in reruns; on the stopped samples it gave offsets within 0.001 mV of a rerun with reltol 1e-3.
+
 4 Benches and tools
 ===================
 
@@ -174,6 +190,11 @@ The missed stretch row psrr was first listed in signoff/pending as hoap:spec:psr
 ----------------------------------------
 
 The first search of model_comp saved out, vref and cmp alone. The operating point then held no v(vdd), the ``let`` that read the supply failed with a message and left it at 0, and every decision counted as high, so the search walked to the lower edge of its window and stopped there with "trip point below -32 mV". The bench now saves v(vdd) and stops when the supply read from the operating point is below 0.9 V.
+
+4.9 False operating point in the DNL sweep
+------------------------------------------
+
+dac_dnl and model_dac stepped through the 64 codes with one operating point each, every one started from the previous code's solution. In a run of 100 samples at ss with seed 7, sample 91 read 3.25 uA at code 33 against 2.72 uA, 6.47 LSB of DNL, with vcd 63 mV low. The solver had found an equilibrium that the DAC does not hold. Both benches now step through the codes in one transient, a code each 20 us slot with the bits driven as a binary counter, and read each current at the end of its slot. A hand run of seed 70091 (seed 7, sample 91) at ss on the schematic as it stood then, with its estimated wire loads, gave 6.4721 LSB with the old bench and 0.0160 LSB with the new one, which reads 2.7191 uA at code 33. On sample 1 of the present schematic the two benches agree within 0.0001 LSB (0.0365 and 0.0366 LSB). The transient takes 44 s of CPU time against 21 s for the operating points, and a 10 us slot saved only 8 s.
 
 5 Drawn core
 ============
@@ -361,42 +382,40 @@ The crossings of section 6.1 and the start-up records of section 6.7 were run on
 6.1 Crossings
 -------------
 
-``make crossings`` ran the shortest bench of each block (bias_startup, bias_restart, tia_loop, tia_ac, tia_psrr, tia_noise, comp_offset with its 30 mismatch samples) and the channel at 0 and 3.5 uA of ambient at five crossings of the corners' ranges, on the extracted core with the start-up sense of section 1.6, the DAC and the comparator as schematics (``make crossings JOBS=8``, 6 min 4 s). The two crossings of transistors against passives use the corners of benches/crossings.toml. The results are given in the table below, where the channel's columns are the worst of its two runs. bias_restart runs at the crossing's own supply and temperature, and at the four ends of the range for the crossings of passives, of which the worst is given.
+``make crossings`` ran the shortest bench of each block (bias_startup, bias_restart, tia_loop, tia_ac, tia_psrr, tia_noise, comp_offset with its 30 mismatch samples) and the channel at 0 and 3.5 uA of ambient at five crossings of the corners' ranges, on the extracted core, DAC and comparator (``make crossings JOBS=4``, 20 min 28 s while ``make mismatch`` ran on the other four cores). The two crossings of transistors against passives use the corners of benches/crossings.toml. The results are given in the table below, where the channel's columns are the worst of its two runs. bias_restart runs at the crossing's own supply and temperature, and at the four ends of the range for the crossings of passives, of which the worst is given.
 
 ============================  =====  =====  ====  ======  =======  =======  =====  =====  ========  ========  =====
 Crossing                      zt     bw     pm    settle  startup  restart  psrr   noise  offset    residual  idd
                               kohm   kHz    deg   us      nA       us       dB     pA     sigma mV  mV        uA
 ============================  =====  =====  ====  ======  =======  =======  =====  =====  ========  ========  =====
-ss, 1.08 V, 70 C              550.7  13.29  70.1  6.10    23.3     3.49     52.5   0.380  2.10      18.6      20.64
-ff, 1.08 V, 70 C              450.7  19.86  65.1  3.11    41.2     1.32     54.2   0.406  2.81      22.6      29.43
-ff, 1.32 V, 0 C               445.2  20.15  66.8  0.51    63.7     1.85     58.6   0.346  3.25      20.9      19.91
-ss MOS, bcs passives, 1.08 V  445.3  20.15  66.6  5.81    27.5     3.34     55.0   0.359  see note  21.3      19.96
-ff MOS, wcs passives, 1.32 V  550.7  13.26  70.9  1.59    53.1     2.22     53.4   0.360  3.61      21.6      24.83
+ss, 1.08 V, 70 C              550.7  13.29  70.1  6.10    23.3     3.47     51.8   0.380  2.55      18.6      20.64
+ff, 1.08 V, 70 C              450.7  19.86  65.1  3.11    41.2     1.33     53.9   0.406  3.40      22.6      29.43
+ff, 1.32 V, 0 C               445.2  20.15  66.8  0.51    63.7     1.83     57.2   0.346  4.01      20.9      19.91
+ss MOS, bcs passives, 1.08 V  445.3  20.15  66.6  5.81    27.5     3.33     53.9   0.359  2.31      21.3      19.96
+ff MOS, wcs passives, 1.32 V  550.7  13.26  70.9  1.60    53.1     2.20     53.1   0.360  4.77      21.6      24.83
 ============================  =====  =====  ====  ======  =======  =======  =====  =====  ========  ========  =====
 
-Every row is met at every crossing. The restart at ff, 1.08 V, 70 C, which took 25.3 us with the old sense, now takes 1.32 us. The settling after the ramp at ss, 1.08 V, 70 C went from 9.00 us to 6.10 us, and the start-up branch current at ff, 1.32 V, 0 C from 49.6 nA to 63.7 nA, because the sense's own current now returns through the branch. PSRR at ff, 1.08 V, 70 C went from 52.3 dB to 54.2 dB.
-
-At ss transistors with bcs passives, mismatch sample 8 of comp_offset stopped with "Timestep too small" at a clock edge and finished when run again with the 1 ns maximum step, as in the run before the start-up change. signoff counts the run as failed because the first stop stays in its log, so the row gives no figure there; the 30 offsets in the run logs give a sigma of 1.96 mV.
+Every row is met at every crossing, and every comp_offset sample finished in its first run. Against the same crossings with the DAC and the comparator as schematics, PSRR fell by 0.3 dB to 1.4 dB (section 8.3), the offset sigma rose at the ff crossings from 2.81, 3.25 and 3.61 mV to 3.40, 4.01 and 4.77 mV, against 10 mV, and the other columns moved by less than 1 %. At ss transistors with bcs passives, where sample 8 had stopped before, all 30 samples now finish and give 2.31 mV.
 
 6.2 Mismatch over 300 samples
 -----------------------------
 
-``make mismatch`` ran dac_dnl and comp_offset with 300 fixed-seed mismatch samples at ss_1v08_0c (``signoff sim signoff/hoap.toml dac_dnl comp_offset --samples 300``). comp_offset was run again alone once its decisions could rerun (section 3.2), with ``signoff sim signoff/hoap.toml comp_offset --corner ss_1v08_0c --samples 300 -j 2``, and the comparator's rows below are from that run. Both blocks are schematics with estimated wire loads. The results are given in the table below.
+``make mismatch`` ran dac_dnl and comp_offset with 300 fixed-seed mismatch samples at ss_1v08_0c on the extracted DAC and comparator alone, through their own configurations (``signoff sim signoff/idac.toml dac_dnl --samples 300 --out build/mismatch/idac -j 4``, 48 min 28 s beside other runs, and ``signoff sim signoff/comparator.toml comp_offset --samples 300 --out build/mismatch/comparator -j 4``, 21 min 48 s). The comparator's record is the one of the bench as committed, the last row of the table in section 3.3. The results are given in the table below.
 
 ================================  ==============================================================
 Figure                            300 samples at ss, 1.08 V, 0 C
 ================================  ==============================================================
-worst \|DNL\| of a sample         0.1227 LSB (sample 189), no sample above 0.5 LSB
-mean of the worst \|DNL\|         0.0344 LSB, sigma 0.0183 LSB over the samples
-DNL at the MSB step (31 to 32)    mean -0.0013 LSB, sigma 0.0336 LSB, from -0.0993 to 0.1227 LSB
-half-step unit                    0.4866 to 0.4977 LSB
-comparator offset, no rerun       sigma 2.136 mV over 296 samples, from -6.46 mV to 6.98 mV
-comparator offset, every sample   sigma 2.127 mV over 300 samples, from -6.46 mV to 6.98 mV
-comparator reruns                 4 (samples 78, 87, 128 and 192, one decision each)
+worst \|DNL\| of a sample         0.1022 LSB (sample 268), no sample above 0.5 LSB
+mean of the worst \|DNL\|         0.0346 LSB, sigma 0.0168 LSB over the samples
+DNL at the MSB step (31 to 32)    mean 0.0011 LSB, sigma 0.0340 LSB, from -0.1022 to 0.0926 LSB
+half-step unit                    0.4846 to 0.4951 LSB
+comparator offset, every sample   sigma 2.168 mV over 300 samples, mean 0.22 mV, from -5.33 mV to 6.97 mV
+comparator offset, no rerun       sigma 2.174 mV over 298 samples
+comparator reruns                 2 (samples 71 and 183, one decision each)
 comparator decisions lost         0 (no rerun stopped)
 ================================  ==============================================================
 
-The DNL at the MSB step comes from the 64 currents that each sample writes, with the LSB taken between codes 0 and 63. Its sigma of 0.0336 LSB stands for a unit sigma of about 0.42 %, well below the 1.57 % for which the units were sized. Four comparator samples (78, 87, 128 and 192) stopped one decision each with "Timestep too small" at the falling clock edge, near 1.507 us, with clk or inn named as the node in trouble. This is the failure of section 3.2. Each reran that decision with the 1 ns step and finished, and their offsets are 1.097, -1.450, -1.490 and -0.569 mV. signoff voids these four runs for the ngspice error in their logs and reports the row as not measured, with 4 of 300 runs failed and no figure. Both sigmas are therefore taken from the run.log files of the run. The 296 samples without a rerun give the same sigma as the run before the rerun was added. The 30 samples of the dac_dnl and comp_offset rows in CI are the first 30 of these seeds, and all of them finish without a rerun.
+The DNL at the MSB step has a sigma of 0.0340 LSB, against 0.0336 LSB on the schematic in the earlier record, so the drawn array adds no gradient that the point-symmetric groups leave. The 30 samples of idac_dnl and dac_dnl in CI are the first 30 of these seeds, with 0.0926 LSB at worst. The seed of sample 91 of the run with seed 7, whose chain of operating points had read a false solution on the schematic (section 4.9), gives 0.0580 LSB on the extracted DAC in a hand run of that seed (70091) from a folder of this record, with 2.7263 uA at code 33. Samples 71 and 183 of the comparator stopped one decision each with "Timestep too small", sample 71 at 126 ns and sample 183 at 1.007 us, and finished on the rerun with the 0.25 ns step, with offsets of -0.629 and -0.795 mV. signoff voids both runs and reports the row of the record as not measured, so the figures above are taken from the run.log files. The first 30 samples need no rerun, in signoff/comparator.toml and in signoff/hoap.toml alike.
 
 6.3 Ambient at the MSB threshold
 --------------------------------
@@ -449,22 +468,24 @@ ff         16 to 17         2.3141 uA    2.3320 uA  16 at 2.330 uA, 17 at 2.334 
 
 The model now lies within the channel's bracket at every corner, 1 nA wide at ss. At ss with 2.35 uA the model_cal run returns code 28 from both, code_error 0, and 2.35 uA lies 2.6 nA below the model's threshold of code 29 and at least 2 nA below the channel's. The channel run at 2.35 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=2.35e-6``) gives code 28 with a trimmed error of 24.4 mV. The trimmed levels of the channel and the model at 2.350, 2.352 and 2.353 uA agree within 0.02 mV.
 
+The search was run again at ss on the channel with the core, the DAC and the comparator extracted, with the parameters of the ``make sweep`` run of section 6.5 (V_OS 4.055 mV from model_comp). The model, rerun by hand from that run's folder in 0.1 nA steps (``vvp -n model_sweep.vvp +model_params=model.params +from=2.298e-6 +to=2.299e-6 +step=1e-10``), returns code 28 up to 2.2985 uA and code 29 from 2.2986 uA. The channel (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=...``, runs build/threshold29 and build/threshold29b) returns code 28 at 2.2940, 2.2970, 2.2975, 2.2980 and 2.2983 uA and code 29 at 2.2985 and 2.3000 uA, so the two thresholds lie within 0.3 nA of each other. The threshold lies 54 nA below the 2.3526 uA of the earlier record, which predates the redesigned bias and the drawn DAC and comparator. At 2.298 uA the channel's trimmed output and the model's agree within 0.001 mV (375.747 mV).
+
 6.5 Full model sweep
 --------------------
 
-The model ran over 0 to 3.5 uA of ambient in 1 nA steps, 3501 calibrations at each corner, with parameters from the block simulations at that corner and V_OS from model_comp (``signoff sim benches/sweep.toml model_sweep_full --out build/sweep -j 2``, the bench of ``make sweep`` on two cores, 214 s of wall time for the three corners). The results are given in the table below. No run failed.
+The model ran over 0 to 3.5 uA of ambient in 1 nA steps, 3501 calibrations at each corner, with parameters from the block simulations at that corner on the extracted core, DAC and comparator and V_OS from model_comp (``make sweep``, which runs ``signoff sim benches/sweep.toml model_sweep_full --out build/sweep -j 3``, 3 min 47 s of wall time for the three corners). The results are given in the table below. No run failed.
 
 =========  ==============  ==================  ====================
 Corner     Worst residual  Codes returned      Codes never returned
 =========  ==============  ==================  ====================
-tt         31.24 mV        0 to 35             none
-ss         27.02 mV        0 to 43             none
-ff         39.83 mV        0 to 25             none
+tt         31.95 mV        0 to 36             none
+ss         26.87 mV        0 to 44             none
+ff         42.87 mV        0 to 24             none
 =========  ==============  ==================  ====================
 
-The same bench in 10 nA steps (row model_residual, ``signoff sim signoff/hoap.toml model_sweep --corner ...``) gives 31.02, 25.89 and 39.75 mV. With the static offset of comp_offset as V_OS the two sweeps had given 25.28, 24.39 and 31.88 mV and 24.89, 22.39 and 31.77 mV, and the residuals grow by about V_OS, because every trim now lands that much higher. With the ideal parameters of tests/cases/ideal.params, three ambients within 3 nA of a code edge (1.600, 3.197 and 3.198 uA) give the neighbouring code, because a trial that starts from a railed output settles only to about 1 mV in its 78 us. The model's tests and sar_bench therefore keep their ambients away from the edges.
+On the schematic DAC and comparator, before the bias was redesigned, the same sweep had given 31.24, 27.02 and 39.83 mV. The residual at ff grew with V_OS, which is 9.90 mV on the extracted comparator against 8.35 mV before. The same bench in 10 nA steps (row model_residual in ``signoff run signoff/hoap.toml``) gives 31.12, 26.34 and 42.52 mV. In the earlier record, with the static offset of comp_offset as V_OS the two sweeps had given 25.28, 24.39 and 31.88 mV and 24.89, 22.39 and 31.77 mV, and the residuals grow by about V_OS, because every trim now lands that much higher. With the ideal parameters of tests/cases/ideal.params, three ambients within 3 nA of a code edge (1.600, 3.197 and 3.198 uA) give the neighbouring code, because a trial that starts from a railed output settles only to about 1 mV in its 78 us. The model's tests and sar_bench therefore keep their ambients away from the edges.
 
-The model_sweep bench also ran at the two crossings of transistors against passives (``signoff sim benches/crossings.toml model_sweep --corner ...``). At ss MOS with bcs passives R_f is 445.27 kohm and the step 99.80 nA, and at ff MOS with wcs passives 550.67 kohm and 113.82 nA, so the output step is 44.4 mV and 62.7 mV against 44.0 mV and 61.9 mV at the corners of the same transistors. With V_OS from model_comp (3.32 mV and 8.68 mV) the worst residuals are 25.74 and 42.01 mV, with no code missing, where the static offset had given 21.82 and 31.96 mV.
+The model_sweep bench also ran at the two crossings of transistors against passives (``signoff sim benches/crossings.toml model_sweep --corner ...``), on the schematic DAC and comparator before the bias was redesigned, and was not run again. At ss MOS with bcs passives R_f is 445.27 kohm and the step 99.80 nA, and at ff MOS with wcs passives 550.67 kohm and 113.82 nA, so the output step is 44.4 mV and 62.7 mV against 44.0 mV and 61.9 mV at the corners of the same transistors. With V_OS from model_comp (3.32 mV and 8.68 mV) the worst residuals are 25.74 and 42.01 mV, with no code missing, where the static offset had given 21.82 and 31.96 mV.
 
 6.6 Flow run of the logic
 -------------------------
@@ -505,3 +526,79 @@ ff         25.0                    33.8
 ----------------
 
 ``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 16 min 53 s of wall time on 8 cores (4,197 s of user time, from ``/usr/bin/time -v``), and ended with SIGNOFF PASS for signoff/hoap.toml and for signoff/core.toml. Of this, the rows of signoff/hoap.toml took 464 s and its planted faults 521 s. The start-up rows over the range run bias_startup and bias_restart at twelve points each, and startup_branch_open now reruns bias_restart at all twelve. The datasheet's electrical characteristics and the README's table come from this run. The run before the start-up rows over the range took 14 min 12 s, with 352 s of rows and 471 s of faults. After the records of section 6 and the documents were written, ``.ci/run`` ran again the same way on the final tree: 16 min 21 s (4,029 s of user time), SIGNOFF PASS for both configurations, with a values.csv of signoff/hoap.toml equal to that of the first run line for line.
+
+8 Drawn DAC and comparator
+==========================
+
+8.1 Power-down devices of the DAC
+---------------------------------
+
+The DAC is drawn once, so it carries its power-down devices already, with its input en held at vdd by hoap_afe. With en low, Mpullup (0.5/0.5 PMOS) pulls ibdac to vdd, so no unit copies anything, and Mfooter (1/0.13 NMOS) under the joined sources of the vcd mirror cuts both vcd branches. The footer is short because a long NMOS leaks far more when off. The pull-up is a PMOS of L = 0.5 um, which leaks 0.11 nA into ibdac at ff, 1.32 V, 70 C with en high, against 1.0 nA at L = 0.13 um (an operating point of the two devices alone). At 160 nA the footer drops 0.1 mV.
+
+The bench dac_off (signoff/idac.toml, no row) powers the DAC down at 10 us, with the bench's reference sink stopped, and takes each current as the mean over the last 100 us of a 500 us transient, at code 0 and at code 63. On the extracted DAC (``signoff sim signoff/idac.toml dac_off --corner ...``) the results are given in the table below.
+
+===========  ===================  ====================  =====================  ==========
+Corner       vdd, code 0 / 63     into vss, code 0/63   into idac, code 0/63   ibdac
+===========  ===================  ====================  =====================  ==========
+tt_1v20_27c  0.888 / 0.727 nA     0.740 / 0.816 nA      0.010 / 0.032 nA       at vdd
+ss_1v08_0c   0.068 / 0.050 nA     0.053 / 0.055 nA      0.001 / 0.007 nA       at vdd
+ff_1v32_70c  28.92 / 27.43 nA     28.09 / 27.85 nA      0.103 / 0.798 nA       at vdd
+===========  ===================  ====================  =====================  ==========
+
+An extracted netlist is flat and renumbered, so the split by device comes from a hand rerun of the schematic's ff folder (``signoff sim signoff/idac.toml dac_off --corner ff_1v32_70c --schematic``) with the drain currents of the devices saved, at code 0: the vcd branch through Mbias_vcd, Msink_vcd and Mfooter carries 0.84 nA, the vcd copy 2.6 pA, the 75 unit sources 0.17 nA together and Mpullup 0.10 nA. The remaining 24 nA of the 26.1 nA in that run are the 14 kit inverters that drive the switches, about 1.7 nA each at ff, 70 C.
+
+8.2 Drawn comparator
+--------------------
+
+layout/hoap_comparator.tcl draws the comparator in 22.0 um by 35.3 um (776.6 um² by signoff's area figure), mirrored about one centre line with the A half on the left. The arrangement is given in the table below.
+
+==========================  ================================================================================
+Devices                     Arrangement
+==========================  ================================================================================
+input pair M1A, M1B         one row D A B B A D of 2/1 fingers in one orientation, in its own n-well and n-tap ring on vdd; inp and da run above the row's centre line, inn and db below it
+PMOS latch and tail         M2A, MT, M2B in one n-well with its ring, M2B mirrored, MT on the centre line
+NMOS latch and resets       MRA, MRN, M3A and M3B, MRP, MRB in one p-tap ring, mirrored, with the clkb track to the four reset switches symmetric about the clkb link at the centre
+kit cells                   xreset, xon, xclk, xop, xset in a row of their own at the foot, xreset and xon mirrored, xclk on the centre line
+==========================  ================================================================================
+
+Metal2 carries the device strips and gate stubs, Metal3 one track a net in each row, and Metal4 the links between rows at mirrored positions. In ``signoff run signoff/comparator.toml`` the block is clean in DRC, matches in LVS, and extracts 54.96 fF of wiring. The extracted nodes are matched within 0.1 fF (da 7.42 and db 7.40 fF, on 9.87 and op 9.78 fF, inp and inn 2.83 fF each). scripts/layout_rules.py finds no violation (worst tie distance 3.10 um over 11 N+ areas, 37 wide-line pairs).
+
+The failures met while it was drawn were these. The kit cells' pin centres lie 2.5 nm off the 5 nm grid, so a via on such a centre rounded below 0.2 um and Magic wrote no cut, and LVS found qb and out open at both NANDs; every via centre is now snapped to the grid and the kit cells are placed on it. A device with one gate contact has a bounding box off its channel, so centring the box moved the strips off their vias; each device is centred on its D and S labels. The reset switches' drain strips failed M2.d and were lengthened to 0.82 um, and their gates keep one contact without a via, because the kit's vias on a 0.13 um gate sit too close to the strips. Metal3 tracks of 0.4 um at a 0.62 um pitch passed the kit's deck, but the own measurement found nine Mn.e places, and the pitch is now 0.64 um. With both gate tracks above the input pair, inp coupled 0.54 fF onto da and inn 0.19 fF onto db, and the mean offset over 30 samples at ss was -6.05 mV; with inp and da above the row and inn and db below it, and the latch gate tracks swapped between the PMOS and NMOS rows, the mean is -0.10 mV.
+
+Over the 30 samples of comparator_offset at ss the extracted comparator gives a sigma of 2.311 mV (mean -0.10 mV, -5.04 mV to 3.84 mV), with no rerun and no stop (``signoff run signoff/comparator.toml``).
+
+8.3 Drawn DAC
+-------------
+
+layout/hoap_idac.tcl draws the DAC in 133.6 um by 158.0 um (21,114 um²). The unit cells, a 1/40 source with its 2/2 cascode to its right, stand in 39 rows at a 3.2 um pitch in two columns inside one n-well, and every unit is an instance of its own. The arrangement is given in the table below.
+
+==========================  ================================================================================
+Devices                     Arrangement
+==========================  ================================================================================
+d5, 32 units                four groups of eight in the lower and upper halves of each column, each group the point mirror of another about the array centre
+d4, 16 units                four groups of three or four in the same outer rows, mirrored the same way, and one mirrored pair at the centre
+d3 to d0                    mirrored pairs in rows 12 to 15 and 23 to 26 (d0 alone at row 18)
+reference and vcd copy      the ten reference units as five mirrored pairs in rows 16 to 22, the vcd copy in row 20
+half unit                   the centre row, across both columns
+dummies                     a full dummy row at the top and the bottom, a dummy at both ends of every row, and two in mirrored corner slots, every terminal on vdd
+steering pairs              a column to the right of the array, two pairs a row, never between sources
+inverters                   the 14 kit inverters in one row under the bit lines
+lines                       left to right ibdac, vcd, mirror_vcd, idac, the switches, vss, then the bit lines, so vss lies between idac and the digital lines
+vcd mirror and power-down   Mdiode_vcd, Msink_vcd and Mfooter in a p-tap ring below the well, Mbias_vcd and Mpullup in a row at the foot of the well
+==========================  ================================================================================
+
+The gate lines ibdac and vcd run on Metal1 over the gates, under a Metal2 vdd band over every row, and ibdac leaves on Metal2 over a Metal1 vdd strip. In the extraction ibdac carries 1,172 fF to vdd and 2.92 fF to vss, about 0.002 %/V of the DAC current at 1 kHz, and idac carries 26.6 fF, of which 0.97 fF is to vss. In ``signoff run signoff/idac.toml`` the block is clean in DRC, matches in LVS (311 devices, the 94 dummies dropped as shorted), extracts 1,782 fF of wiring, and the planted fault dac_switch_open fails LVS. scripts/layout_rules.py finds no violation (worst tie distance 5.80 um over 17 N+ areas, 432 wide-line pairs). The row idac_dnl gives 0.0926 LSB at worst over its 30 samples at ss.
+
+The failures met while it was drawn were these. A via stack of 0.3 um squares left islands of Metal2 and Metal3 below the minimum area (241 M2.d and 280 M3.d errors), so every metal between the two ends of a stack now gets a 0.5 um by 0.3 um pad. A 0.3 um Via1 is wider than a 0.26 um drain strip and left a Metal1 notch against the bar that ties the strip (M1.b, 43 places), so those vias keep 0.3 um from the bar. The half unit spans both columns, and one via of its tap strip fell between the two column bands, so that row has one band. The middle of a 40 um source lies more than 20 um from taps at its ends, so a tap ring alone failed LU.a, and an n-tap strip under every row now keeps every P+ area within about 1 um of a tap. With vcd next to idac the extraction gave 5.1 fF between them, and swapping the vcd and mirror_vcd lines cut it to 0.6 fF.
+
+With the DAC extracted the supply rejection fell at every corner, most at ss, though psrr_held still holds. The runs of ``signoff run signoff/hoap.toml`` before and after are given in the table below, in %/V as in section 5.16.
+
+===========  ================  ================  ================================
+Corner       PSRR before       PSRR extracted    S_DAC dc / 1 kHz, extracted
+===========  ================  ================  ================================
+tt_1v20_27c  57.1 dB           55.7 dB           0.073 / 0.094
+ss_1v08_0c   54.4 dB           52.9 dB           0.084 / 0.117
+ff_1v32_70c  55.6 dB           55.4 dB           0.081 / 0.108
+===========  ================  ================  ================================
+
+S_IB did not move, and S_DAC at dc fell, so the loss is capacitive. Hand reruns of the ss folder of tia_psrr with parts of the DAC's extracted capacitance taken out located it: the schematic DAC in place of the extracted one gave 54.5 dB, the extracted DAC without any capacitor 54.5 dB, without the 1,172 fF from ibdac to vdd 53.0 dB, and without the 41 fF from ibdac to every other net 54.1 dB. Of those 41 fF, 23 fF go to the unnamed nets of the unit cells, where the Metal1 gate line crosses the source and cascode wiring, and 11.5 fF to vcd. The gate line's coupling to nodes that do not follow vdd is what the estimated wire loads of the schematic had left out. A vdd line between the gate line and the unit wiring would take most of it out; the present layout keeps 2.9 dB of margin on the row at ss.

@@ -119,7 +119,7 @@ The later stages were reviewed in the same way before any work on them, against 
 3 Review of the supply rejection as built and of the start-up repair
 ====================================================================
 
-The supply-rejection work was reviewed after it was built, from a fresh clone, and the start-up over the whole range of supply and temperature was reviewed before it was redesigned. The table below gives the findings that the start-up repair answers, with the run or test that covers each.
+The supply-rejection work was reviewed after it was built, from a fresh clone, and the start-up over the whole range of supply and temperature was reviewed before it was redesigned. The table below gives the findings that the start-up repair and the drawn DAC and comparator answer, with the run or test that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -135,11 +135,31 @@ The supply-rejection work was reviewed after it was built, from a fresh clone, a
      - blocks a row inside the range
      - The sense is a cascoded PMOS copy of M3 into a short NMOS mirror on kick, with a short footer under the pull-downs and a 4/4 NMOS capacitor on the sense line (design notes, section 1.6). bias_restart, bias_settle_range and startup_off_range run at the twelve points of supply, temperature and process in CI.
      - The three rows in signoff/hoap.toml with ``at = {vdd = [1.08, 1.32], temp = [0, 70]}``, ``make crossings`` (design notes, section 6.1), 30 mismatch samples at the three points with least margin and a supply dip and slow ramp at the twelve points (design notes, section 6.7), and both start-up faults remade for the new branch.
+   * - E2
+     - signoff voids a run whose log holds "Timestep too small" even when the offset bench's own rerun finishes, so a rerun cannot save a CI sample. In 60 samples at ss with seed 7, 4 stopped in their first run and were voided.
+     - risks comparator_offset
+     - The first run of each decision uses gear with a 1 ns maximum step and a smooth clock edge driven straight onto clk, with no breakpoint near the decision. A decision that still stops runs once more with a 0.25 ns step and is counted. A 1 ns step with the old piecewise-linear edge still stopped in 1 of 30 samples, and a smooth edge through 1 kohm in 1 of 300 (design notes, section 3.3).
+     - comparator_offset (signoff/comparator.toml) and comp_offset (signoff/hoap.toml) measured on 30 of 30 samples of the extracted comparator, and the 300-sample record with its count of reruns and stops (design notes, section 6.2). The limitation of signoff stays on signoff/pending as comp_offset_rerun.
+   * - E3
+     - The 300-sample records of the DAC and the comparator, the code-29 threshold search at ss and the model sweep in 1 nA steps predated the redesigned bias and the DAC's cascodes.
+     - minor
+     - Each was run again on the channel with the extracted core, DAC and comparator.
+     - ``make mismatch``, the code-29 threshold search, ``make sweep`` and ``make crossings``, each in the design notes (sections 6.1, 6.2, 6.4 and 6.5) with the run that made it.
    * - E4
      - The bias current's supply sensitivity S_IB was 0.065, 0.068 and 0.109 %/V at tt, ss and ff against the plan's 0.05 %/V, and the row held with 3.2 dB to spare at ff only because the amplifier alone has 16 dB more than its budget.
      - minor
      - None required by the specification. The leakage of the start-up pull-downs, which followed kick and pm with the supply, is now cut by the footer MSF, and S_IB at ff fell to about 0.07 %/V.
      - tia_psrr at three corners, which prints S_IB, S_DAC and the amplifier alone, and the row psrr_held.
+   * - E5
+     - dac_dnl and model_dac stepped through the codes with a chain of operating points, and one sample (seed 7, sample 91) read 3.25 uA at code 33 against 2.72 uA, 6.47 LSB of DNL, from an equilibrium that the DAC does not hold.
+     - risks idac_dnl
+     - Both benches step through the codes in one transient, a code each 20 us slot, and read each current at the end of its slot (design notes, section 4.9). On the schematic of that time the sample gives 0.0160 LSB, with 2.7191 uA at code 33.
+     - dac_dnl and idac_dnl on 30 samples of the extracted DAC, model_cal at every corner, the hand run of seed 70091 in the design notes, section 4.9, and the 300-sample record (section 6.2).
+   * - F1
+     - With a PMOS gate line at vdd, the NMOS below is the only cut of its branch, and a long NMOS does not cut: the DAC's vcd branch (a 1/80 diode over a 10/4 sink) leaks 100 nA to 145 nA at ff, 70 C.
+     - blocks idd_off (a later row)
+     - The DAC carries its power-down devices from its first drawing: with en low a 0.5/0.5 PMOS pulls ibdac to vdd, and a 1/0.13 NMOS footer under the vcd mirror cuts both vcd branches. hoap_afe holds en at vdd. The core's branches are not cut yet.
+     - dac_off (signoff/idac.toml, no row yet) on the extracted DAC: 28.9 nA at ff, 1.32 V, 70 C, of which 0.84 nA is the vcd branch and about 24 nA the 14 kit inverters (design notes, section 8.1).
    * - F4
      - No NMOS whose gate is on vn can sense the start-up at ff, 70 C: the 40/4 diode leaks 582 nA at V_GS = 0 and carries about 1.46 uA in operation, so such a sense switches its current by only 2.5 to 6 against the factor of more than 100 that the pull-up needs.
      - blocks bias_restart over the range
