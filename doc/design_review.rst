@@ -99,12 +99,12 @@ The later stages were reviewed in the same way before any work on them, against 
      - Once hoap_idac is extracted, the planted 31-unit MSB group patched into the schematic alone no longer reaches dac_dnl or the model's DAC simulation, and sar_polarity's patch context changes with the two-phase logic.
      - blocks a row
      - A slip in a drawn block goes into its schematic and its layout script alike, built by a target that remakes both; the two-phase logic renames its state register and the polarity patch is remade.
-     - The start-up faults already patch xschem/hoap_bias.sch and layout/hoap_core_bias.tcl together and build with ``make -B netlists layout`` (signoff/hoap.toml). The DAC faults follow when the DAC is drawn, and sar_polarity with the two-phase logic; neither is built yet.
+     - The start-up faults patch xschem/hoap_bias.sch and layout/hoap_core_bias.tcl together, and dac_msb_31_units patches xschem/hoap_idac.sch and layout/hoap_idac.tcl together, each built with ``make -B netlists layout`` (signoff/hoap.toml), so that both entries of the DAC fault fail their rows (dac_dnl and model_missing_codes) with the extracted DAC in place. sar_polarity follows with the two-phase logic, which is not built yet.
    * - D3
      - On an extracted comparator at least one of 30 fixed samples stops with "Timestep too small" with about 35 % probability, and a check that cannot run fails.
      - risks comp_offset
-     - comp_offset runs a stopped decision once more with a second integration setting (a 1 ns maximum step), which it names and counts, and a decision that stops twice fails.
-     - comp_offset in CI, and the 300-sample record at ss (design notes, sections 3.2 and 6.2: four reruns, no decision stopped twice). signoff still voids a run whose log holds the first stop, so the record's figure comes from the run logs. The extracted comparator is not drawn yet.
+     - comp_offset runs a stopped decision once more with a second integration setting (a 0.25 ns maximum step), which it names and counts, and a decision that stops twice fails. Its first run uses the setting that stopped least in the records (row E2).
+     - comparator_offset and comp_offset in CI on the extracted comparator, and the 300-sample record at ss on it (design notes, sections 3.3 and 6.2: two reruns, no decision stopped twice). signoff still voids a run whose log holds the first stop, so the record's figure comes from the run logs.
    * - D4
      - Drawing the DAC before the supply work would draw its unit stack twice, since the unit source sits at 0.24 V of V_DS at ss and the copy into the DAC adds 0.06 to 0.13 %/V.
      - risks idac_dnl and the stretch row

@@ -94,20 +94,6 @@ proc comparator_gate {w l x y track} {
     comparator_via via2 $x $track
 }
 
-# tap ring of width 0.6 um with a contact line along its middle
-proc comparator_ring {diffusion contact x1 y1 x2 y2} {
-    set sides [list \
-        $x1 $y1 $x2 [expr {$y1 + 0.6}] \
-        $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + 0.6}] $y2 \
-        [expr {$x2 - 0.6}] $y1 $x2 $y2]
-    foreach {a b c d} $sides {
-        shape_rect $diffusion $a $b $c $d
-        shape_rect metal1     $a $b $c $d
-        shape_rect $contact [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
-    }
-}
-
 # Via1 and Via2 stacked on a ring side under a Metal3 track of the ring's net
 proc comparator_tie {x1 y} {
     set x2 [expr {$x1 + 0.6}]
@@ -251,7 +237,7 @@ proc draw_hoap_comparator {} {
     comparator_track $inp_y -$strap_outer $span
     comparator_track $inn_y -$span $strap_outer
 
-    comparator_ring nsd nsc -$pair_half $pair_bottom $pair_half $pair_top
+    shape_ring nsd nsc -$pair_half $pair_bottom $pair_half $pair_top
     shape_rect nwell [expr {-$pair_half - $well_margin}] [expr {$pair_bottom - $well_margin}] \
         [expr {$pair_half + $well_margin}] [expr {$pair_top + $well_margin}]
 
@@ -294,7 +280,7 @@ proc draw_hoap_comparator {} {
     comparator_tie -$core_half [expr {$latch_y - $in_row}]
     comparator_tie [expr {$core_half - $ring}] [expr {$latch_y - $in_row}]
 
-    comparator_ring nsd nsc -$core_half $latch_bottom $core_half $latch_top
+    shape_ring nsd nsc -$core_half $latch_bottom $core_half $latch_top
     shape_rect nwell [expr {-$core_half - $well_margin}] [expr {$latch_bottom - $well_margin}] \
         [expr {$core_half + $well_margin}] [expr {$latch_top + $well_margin}]
 
@@ -345,7 +331,7 @@ proc draw_hoap_comparator {} {
     comparator_tie -$core_half [expr {$nmos_y - $in_row}]
     comparator_tie [expr {$core_half - $ring}] [expr {$nmos_y - $in_row}]
 
-    comparator_ring psd psc -$core_half $nmos_bottom $core_half $nmos_top
+    shape_ring psd psc -$core_half $nmos_bottom $core_half $nmos_top
 
     # =========================================================================
     # Kit cells
@@ -443,15 +429,4 @@ proc draw_hoap_comparator {} {
 # Run
 # =============================================================================
 
-if {[catch {
-    draw_hoap_comparator
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts [format "hoap_comparator: %.1f um x %.1f um, %.0f um2" \
-        [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
-    gds write hoap_comparator.gds
-} message]} {
-    puts stderr "hoap_comparator.tcl: $message"
-    exit 1
-}
-quit -noprompt
+shape_write hoap_comparator

@@ -273,15 +273,4 @@ proc draw_hoap_core {} {
 # Run
 # =============================================================================
 
-if {[catch {
-    draw_hoap_core
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts [format "hoap_core: %s, %.1f um x %.1f um, %.0f um2" [box values] \
-        [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
-    gds write hoap_core.gds
-} message]} {
-    puts stderr "hoap_core.tcl: $message"
-    exit 1
-}
-quit -noprompt
+shape_write hoap_core

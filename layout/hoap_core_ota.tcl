@@ -27,20 +27,6 @@ proc ota_finger {device name w l x y} {
     select clear
 }
 
-# tap ring of width 0.6 um with a contact line along its middle
-proc ota_ring {diffusion contact x1 y1 x2 y2} {
-    set sides [list \
-        $x1 $y1 $x2 [expr {$y1 + 0.6}] \
-        $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + 0.6}] $y2 \
-        [expr {$x2 - 0.6}] $y1 $x2 $y2]
-    foreach {a b c d} $sides {
-        shape_rect $diffusion $a $b $c $d
-        shape_rect metal1     $a $b $c $d
-        shape_rect $contact [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
-    }
-}
-
 # Via1 and Via2 stacked on a ring side where a bus of the ring's net crosses it
 proc ota_tie {x1 yc h} {
     set x2 [expr {$x1 + 0.6}]
@@ -219,7 +205,7 @@ proc draw_hoap_core_ota {} {
     ota_row sg13_lv_nmos 4 8 $row2_y $wide_x0 $wide_pitch $entries $buses [dict create x $x_gate] trunk reach
     ota_tie $ring_left [expr {$row2_y + 0.6}] 0.8
 
-    ota_ring psd psc $ring_left $nmos_bottom $ring_right $nmos_top
+    shape_ring psd psc $ring_left $nmos_bottom $ring_right $nmos_top
 
     # =========================================================================
     # PMOS current sources: MT and M7
@@ -255,7 +241,7 @@ proc draw_hoap_core_ota {} {
     ota_row sg13_lv_pmos 14 8 $row2_y $wide_x0 $wide_pitch $entries $buses [dict create pbias $bias_gate] trunk reach
     ota_tie $ring_left [expr {$row2_y - 1.8}] 1.0
 
-    ota_ring nsd nsc $ring_left $source_bottom $ring_right $source_top
+    shape_ring nsd nsc $ring_left $source_bottom $ring_right $source_top
     shape_rect nwell [expr {$ring_left - $well_margin}] $well_bottom [expr {$ring_right + $well_margin}] [expr {$source_top + $well_margin}]
 
     # =========================================================================
@@ -299,7 +285,7 @@ proc draw_hoap_core_ota {} {
     ota_row sg13_lv_pmos 10 4 $row2_y $pair_x0 $pair_pitch $entries $buses [dict create vref $low_gate pd $pd_gate] trunk reach
     ota_tie [expr {$pair_right - $ring}] [expr {$row2_y + 1.8}] 1.0
 
-    ota_ring nsd nsc $ring_left $pair_bottom $pair_right $pair_top
+    shape_ring nsd nsc $ring_left $pair_bottom $pair_right $pair_top
     shape_rect nwell [expr {$ring_left - $well_margin}] $well_bottom [expr {$pair_right + $well_margin}] [expr {$pair_top + $well_margin}]
 
     # =========================================================================

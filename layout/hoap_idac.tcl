@@ -229,20 +229,6 @@ proc idac_stack {x y top_metal {bottom_metal 1} {pad {-0.25 -0.15 0.25 0.15}}} {
     }
 }
 
-# tap ring of width 0.6 um with a contact line along its middle
-proc idac_ring {diffusion contact x1 y1 x2 y2} {
-    set sides [list \
-        $x1 $y1 $x2 [expr {$y1 + 0.6}] \
-        $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + 0.6}] $y2 \
-        [expr {$x2 - 0.6}] $y1 $x2 $y2]
-    foreach {a b c d} $sides {
-        shape_rect $diffusion $a $b $c $d
-        shape_rect metal1     $a $b $c $d
-        shape_rect $contact [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
-    }
-}
-
 # =============================================================================
 # Unit cells
 # =============================================================================
@@ -530,7 +516,7 @@ proc draw_hoap_idac {} {
     # =========================================================================
 
     shape_rect nwell {*}$well
-    idac_ring nsd nsc {*}$ring
+    shape_ring nsd nsc {*}$ring
     lassign $ring r1 r2 r3 r4
     set ring_bottom [expr {$r2 + 0.3}]
     set ring_top [expr {$r4 - 0.3}]
@@ -640,7 +626,7 @@ proc draw_hoap_idac {} {
     shape_rect metal4 [expr {$enable_x - 0.15}] 0.0 [expr {$enable_x + 0.15}] [expr {$enable_y + 0.15}]
     shape_pin en metal4 [expr {$enable_x - 0.15}] 0.0 [expr {$enable_x + 0.15}] 1.0
 
-    idac_ring psd psc {*}$ptap_ring
+    shape_ring psd psc {*}$ptap_ring
     set vss_y [expr {$p2 + 0.3}]
     idac_stack [expr {$p3 - 0.3}] $vss_y 3
     shape_rect metal3 [expr {$p3 - 0.45}] [expr {$vss_y - 0.15}] $s2 [expr {$vss_y + 0.15}]
@@ -681,15 +667,4 @@ proc draw_hoap_idac {} {
 # Run
 # =============================================================================
 
-if {[catch {
-    draw_hoap_idac
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts [format "hoap_idac: %s, %.1f um x %.1f um, %.0f um2" [box values] \
-        [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
-    gds write hoap_idac.gds
-} message]} {
-    puts stderr "hoap_idac.tcl: $message"
-    exit 1
-}
-quit -noprompt
+shape_write hoap_idac
