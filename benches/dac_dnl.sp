@@ -54,7 +54,9 @@ xbufferh half halfin vdd 0 sg13g2_buf_1
 
 xdac vdd 0 idac ibdac d5 d4 d3 d2 d1 d0 half vdd hoap_idac
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 and trtol 20 halve the run time, and gave the currents of four
+* mismatch samples within 0.0001 LSB of reltol 1e-4 with the default trtol.
+.option method=gear reltol=1e-3 trtol=20
 
 * =============================================================================
 * Code sweep

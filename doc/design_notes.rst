@@ -194,7 +194,7 @@ The first search of model_comp saved out, vref and cmp alone. The operating poin
 4.9 False operating point in the DNL sweep
 ------------------------------------------
 
-dac_dnl and model_dac stepped through the 64 codes with one operating point each, every one started from the previous code's solution. In a run of 100 samples at ss with seed 7, sample 91 read 3.25 uA at code 33 against 2.72 uA, 6.47 LSB of DNL, with vcd 63 mV low. The solver had found an equilibrium that the DAC does not hold. Both benches now step through the codes in one transient, a code each 20 us slot with the bits driven as a binary counter, and read each current at the end of its slot. A hand run of seed 70091 (seed 7, sample 91) at ss on the schematic as it stood then, with its estimated wire loads, gave 6.4721 LSB with the old bench and 0.0160 LSB with the new one, which reads 2.7191 uA at code 33. On sample 1 of the present schematic the two benches agree within 0.0001 LSB (0.0365 and 0.0366 LSB). The transient takes 44 s of CPU time against 21 s for the operating points, and a 10 us slot saved only 8 s.
+dac_dnl and model_dac stepped through the 64 codes with one operating point each, every one started from the previous code's solution. In a run of 100 samples at ss with seed 7, sample 91 read 3.25 uA at code 33 against 2.72 uA, 6.47 LSB of DNL, with vcd 63 mV low. The solver had found an equilibrium that the DAC does not hold. Both benches now step through the codes in one transient, a code each 20 us slot with the bits driven as a binary counter, and read each current at the end of its slot. A hand run of seed 70091 (seed 7, sample 91) at ss on the schematic as it stood then, with its estimated wire loads, gave 6.4721 LSB with the old bench and 0.0160 LSB with the new one, which reads 2.7191 uA at code 33. On sample 1 of the present schematic the two benches agree within 0.0001 LSB (0.0365 and 0.0366 LSB). With reltol 1e-4 the transient took 39 s of CPU time a sample on the extracted DAC, against 21 s for the operating points, and the first whole CI run took 32 min 8 s, because the planted fault dac_msb_31_units reruns the 30 samples of dac_dnl one after another (section 7.1). Nearly all of the time is device evaluation at about 5,000 time points around the 64 code edges, so a shorter slot saved little (34 s with 5 us slots, whose currents also lay up to 0.0004 LSB short of settled). The bench now runs with reltol 1e-3 and trtol 20, 18 s a sample, and gave the same currents within 0.0001 LSB as reltol 1e-4 on samples 1, 5, 17 and 23.
 
 5 Drawn core
 ============
@@ -400,7 +400,7 @@ Every row is met at every crossing, and every comp_offset sample finished in its
 6.2 Mismatch over 300 samples
 -----------------------------
 
-``make mismatch`` ran dac_dnl and comp_offset with 300 fixed-seed mismatch samples at ss_1v08_0c on the extracted DAC and comparator alone, through their own configurations (``signoff sim signoff/idac.toml dac_dnl --samples 300 --out build/mismatch/idac -j 4``, 48 min 28 s beside other runs, and ``signoff sim signoff/comparator.toml comp_offset --samples 300 --out build/mismatch/comparator -j 4``, 21 min 48 s). The comparator's record is the one of the bench as committed, the last row of the table in section 3.3. The results are given in the table below.
+``make mismatch`` ran dac_dnl and comp_offset with 300 fixed-seed mismatch samples at ss_1v08_0c on the extracted DAC and comparator alone, through their own configurations (``signoff sim signoff/idac.toml dac_dnl --samples 300 --out build/mismatch/idac -j 8``, 11 min 41 s, and ``signoff sim signoff/comparator.toml comp_offset --samples 300 --out build/mismatch/comparator -j 4``, 21 min 48 s). The comparator's record is the one of the bench as committed, the last row of the table in section 3.3. The results are given in the table below.
 
 ================================  ==============================================================
 Figure                            300 samples at ss, 1.08 V, 0 C
@@ -535,7 +535,7 @@ ff         25.0                    33.8
 
 The DAC is drawn once, so it carries its power-down devices already, with its input en held at vdd by hoap_afe. With en low, Mpullup (0.5/0.5 PMOS) pulls ibdac to vdd, so no unit copies anything, and Mfooter (1/0.13 NMOS) under the joined sources of the vcd mirror cuts both vcd branches. The footer is short because a long NMOS leaks far more when off. The pull-up is a PMOS of L = 0.5 um, which leaks 0.11 nA into ibdac at ff, 1.32 V, 70 C with en high, against 1.0 nA at L = 0.13 um (an operating point of the two devices alone). At 160 nA the footer drops 0.1 mV.
 
-The bench dac_off (signoff/idac.toml, no row) powers the DAC down at 10 us, with the bench's reference sink stopped, and takes each current as the mean over the last 100 us of a 500 us transient, at code 0 and at code 63. On the extracted DAC (``signoff sim signoff/idac.toml dac_off --corner ...``) the results are given in the table below.
+The bench dac_off (signoff/idac.toml, no row) powers the DAC down at 10 us, with the bench's reference sink stopped, and takes each current as the mean over the last 100 us of a 500 us transient, at code 0 and at code 63. On the extracted DAC (``signoff sim signoff/idac.toml dac_off --corner ...``, and ``--at vdd=1.08`` at ff, 70 C) the results are given in the table below.
 
 ===========  ===================  ====================  =====================  ==========
 Corner       vdd, code 0 / 63     into vss, code 0/63   into idac, code 0/63   ibdac
@@ -543,6 +543,7 @@ Corner       vdd, code 0 / 63     into vss, code 0/63   into idac, code 0/63   i
 tt_1v20_27c  0.888 / 0.727 nA     0.740 / 0.816 nA      0.010 / 0.032 nA       at vdd
 ss_1v08_0c   0.068 / 0.050 nA     0.053 / 0.055 nA      0.001 / 0.007 nA       at vdd
 ff_1v32_70c  28.92 / 27.43 nA     28.09 / 27.85 nA      0.103 / 0.798 nA       at vdd
+ff, 1.08 V   23.15 / 22.61 nA     22.74 / 22.31 nA      0.069 / 0.632 nA       at vdd
 ===========  ===================  ====================  =====================  ==========
 
 An extracted netlist is flat and renumbered, so the split by device comes from a hand rerun of the schematic's ff folder (``signoff sim signoff/idac.toml dac_off --corner ff_1v32_70c --schematic``) with the drain currents of the devices saved, at code 0: the vcd branch through Mbias_vcd, Msink_vcd and Mfooter carries 0.84 nA, the vcd copy 2.6 pA, the 75 unit sources 0.17 nA together and Mpullup 0.10 nA. The remaining 24 nA of the 26.1 nA in that run are the 14 kit inverters that drive the switches, about 1.7 nA each at ff, 70 C.
