@@ -525,7 +525,9 @@ ff         25.0                    33.8
 7.1 Whole CI run
 ----------------
 
-``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 16 min 53 s of wall time on 8 cores (4,197 s of user time, from ``/usr/bin/time -v``), and ended with SIGNOFF PASS for signoff/hoap.toml and for signoff/core.toml. Of this, the rows of signoff/hoap.toml took 464 s and its planted faults 521 s. The start-up rows over the range run bias_startup and bias_restart at twelve points each, and startup_branch_open now reruns bias_restart at all twelve. The datasheet's electrical characteristics and the README's table come from this run. The run before the start-up rows over the range took 14 min 12 s, with 352 s of rows and 471 s of faults. After the records of section 6 and the documents were written, ``.ci/run`` ran again the same way on the final tree: 16 min 21 s (4,029 s of user time), SIGNOFF PASS for both configurations, with a values.csv of signoff/hoap.toml equal to that of the first run line for line.
+``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 21 min 44 s of wall time on 8 cores (6,032 s of user time, from ``/usr/bin/time -v``), and ended with SIGNOFF PASS for signoff/comparator.toml, signoff/core.toml, signoff/hoap.toml and signoff/idac.toml. Of this, the rows of signoff/hoap.toml took 509 s and its planted faults 584 s, the rows of signoff/idac.toml 87 s and those of signoff/comparator.toml 67 s. The datasheet's electrical characteristics and the README's table come from this run, and the README's table generated from it equals the one committed.
+
+The first whole run with the drawn DAC and comparator took 32 min 8 s (7,384 s of user time), with SIGNOFF PASS for all four configurations, but 1,101 s of faults in signoff/hoap.toml. signoff ran the 30 samples of dac_dnl under the fault dac_msb_31_units one after another, at 39 s each with reltol 1e-4. The DNL bench now runs with reltol 1e-3 and trtol 20 (section 4.9), and the run above is the one after that change. The run before the drawn blocks took 16 min 53 s.
 
 8 Drawn DAC and comparator
 ==========================
@@ -566,7 +568,7 @@ Metal2 carries the device strips and gate stubs, Metal3 one track a net in each 
 
 The failures met while it was drawn were these. The kit cells' pin centres lie 2.5 nm off the 5 nm grid, so a via on such a centre rounded below 0.2 um and Magic wrote no cut, and LVS found qb and out open at both NANDs; every via centre is now snapped to the grid and the kit cells are placed on it. A device with one gate contact has a bounding box off its channel, so centring the box moved the strips off their vias; each device is centred on its D and S labels. The reset switches' drain strips failed M2.d and were lengthened to 0.82 um, and their gates keep one contact without a via, because the kit's vias on a 0.13 um gate sit too close to the strips. Metal3 tracks of 0.4 um at a 0.62 um pitch passed the kit's deck, but the own measurement found nine Mn.e places, and the pitch is now 0.64 um. With both gate tracks above the input pair, inp coupled 0.54 fF onto da and inn 0.19 fF onto db, and the mean offset over 30 samples at ss was -6.05 mV; with inp and da above the row and inn and db below it, and the latch gate tracks swapped between the PMOS and NMOS rows, the mean is -0.10 mV.
 
-Over the 30 samples of comparator_offset at ss the extracted comparator gives a sigma of 2.311 mV (mean -0.10 mV, -5.04 mV to 3.84 mV), with no rerun and no stop (``signoff run signoff/comparator.toml``).
+Over the 30 samples of comparator_offset at ss the extracted comparator gives a sigma of 2.312 mV (mean -0.09 mV, -5.04 mV to 3.84 mV), with no rerun and no stop (``signoff run signoff/comparator.toml`` in the CI run of section 7.1).
 
 8.3 Drawn DAC
 -------------
