@@ -604,4 +604,4 @@ ss_1v08_0c   54.4 dB           52.9 dB           0.084 / 0.117
 ff_1v32_70c  55.6 dB           55.4 dB           0.081 / 0.108
 ===========  ================  ================  ================================
 
-S_IB did not move, and S_DAC at dc fell, so the loss is capacitive. Hand reruns of the ss folder of tia_psrr with parts of the DAC's extracted capacitance taken out located it: the schematic DAC in place of the extracted one gave 54.5 dB, the extracted DAC without any capacitor 54.5 dB, without the 1,172 fF from ibdac to vdd 53.0 dB, and without the 41 fF from ibdac to every other net 54.1 dB. Of those 41 fF, 23 fF go to the unnamed nets of the unit cells, where the Metal1 gate line crosses the source and cascode wiring, and 11.5 fF to vcd. The gate line's coupling to nodes that do not follow vdd is what the estimated wire loads of the schematic had left out. A vdd shield between the gate line and the unit wiring is the likely mend, and it was not tried. The present layout keeps 2.9 dB of margin on the row at ss.
+S_IB did not move, and S_DAC at dc fell, so the loss is capacitive. Hand reruns of the ss folder of tia_psrr with parts of the DAC's extracted capacitance taken out located it: the schematic DAC in place of the extracted one gave 54.5 dB, the extracted DAC without any capacitor 54.5 dB, without the 1,172 fF from ibdac to vdd 53.0 dB, and without the 41 fF from ibdac to every other net 54.1 dB. Of those 41 fF, 23 fF go to unnamed nets inside the array, which the extraction does not place, and 11.5 fF to vcd. The gate line's coupling to nodes that do not follow vdd is what the estimated wire loads of the schematic had left out. A vdd shield between the gate line and the unit wiring is the likely mend, and it was not tried. The present layout keeps 2.9 dB of margin on the row at ss.

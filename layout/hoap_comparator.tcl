@@ -172,13 +172,12 @@ proc draw_hoap_comparator {} {
     global pair_pitch latch_x nmos_x switch_near switch_far op_x db_x xclk_x
     global strap_inner strap_outer
 
-    load hoap_comparator
-    units microns
     gds readonly true
     gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
     load hoap_comparator
     select top cell
     erase
+    units microns
 
     set on_x [expr {-$op_x}]
     set da_x [expr {-$db_x}]

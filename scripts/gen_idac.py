@@ -141,9 +141,12 @@ def schematic():
     sheet.label(2620, psy, "vdd", flip=True)
     sheet.label(px, py, "ibdac", flip=True)
     sheet.nmos("Mfooter", 2800, 0, "foot_vcd", "en", "vss", FOOTER_W, FOOTER_L)
+    sheet.text("Mpullup 0.5u/0.5u: 0.1 nA into ibdac at ff, 70 C with en high", 2600, -150, 0.2)
+    sheet.text("Mfooter 1u/0.13u: short, so about 1 nA when off at ff, 70 C", 2600, 50, 0.2)
 
     # cascode bias: a unit copy mirrored into a long diode
     sheet.text("cascode bias vcd", 3200, -330)
+    sheet.text("unit copy into a 10u/4u mirror; 1u/80u diode keeps the sources at 0.33 V of V_DS at ss", 3200, -300, 0.2)
     (dx, dy, _), (_, sy, _) = sheet.pmos("Msource_vcd", 3200, -200, "mid_vcd", "ibdac", "vdd", SOURCE_W, SOURCE_L)
     sheet.label(3220, sy, "vdd", flip=True)
     sheet.label(dx, dy, "mid_vcd", flip=True)
