@@ -107,7 +107,8 @@ mismatch: all
 	signoff sim signoff/comparator.toml comp_offset --samples 300 --out build/mismatch/comparator -j $(JOBS) 2>&1 \
 	  | tee build/mismatch/comparator.log
 
-# the model over 0 to 3.5 uA of ambient in 1 nA steps at each corner
+# the model over 0 to 3.5 uA of ambient in 1 nA steps at each corner, and over
+# the two-phase pairs (A, 3.5 uA - A) of the same grid, interleaved and blocked
 sweep: all
 	signoff sim benches/sweep.toml model_sweep_full --out build/sweep -j 3 2>&1 | tee build/sweep.log
 

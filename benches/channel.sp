@@ -12,12 +12,12 @@ Hoap channel: power-up, calibration and a photocurrent pulse
 * Supply, reset and clock
 * =============================================================================
 
-* 10 us supply ramp, reset released at 12 us, 12.5 kHz clock with a 2 us high
-* phase whose first falling edge after reset comes at 90 us
+* 10 us supply ramp, reset released at 12 us, 13.3 kHz clock (75 us period)
+* with a 2 us high phase whose first falling edge after reset comes at 85 us
 Vdd    vdd    0    pwl(0 0 10u {vdd})
 Vrst   rst_source 0 pwl(0 0 12u 0 12.005u {vdd})
 Rrst   rst_source rst_n 1k
-Vclk   clk_source 0 pulse(0 {vdd} 8u 5n 5n 2u 80u)
+Vclk   clk_source 0 pulse(0 {vdd} 8u 5n 5n 2u 75u)
 Rclk   clk_source clk 1k
 
 * =============================================================================
@@ -26,7 +26,7 @@ Rclk   clk_source clk 1k
 
 .param iamb=0
 xafe   vdd 0 pd vref out c5 c4 c3 c2 c1 c0 done clkc cmp hoap_afe
-xsar   vdd 0 clk rst_n cmp c5 c4 c3 c2 c1 c0 done clkc hoap_sar_cosim
+xsar   vdd 0 clk rst_n cmp 0 0 c5 c4 c3 c2 c1 c0 done clkc hoap_sar_cosim
 xpd    pd 0 photodiode iamb={iamb} ipulse=0.5u tpulse=950u wpulse=150u
 xload  vdd 0 out vref cmp channel_loads
 

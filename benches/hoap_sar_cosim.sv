@@ -8,6 +8,8 @@ module hoap_sar_cosim_top (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       dual,
+    input  logic       phase,
     output logic [5:0] code,
     output logic       done,
     output logic       clkc
@@ -28,6 +30,8 @@ module hoap_sar_cosim_top (
         .clk   (clk),
         .rst_n (reset_n),
         .cmp   (cmp),
+        .dual  (dual),
+        .phase (phase),
         .code  (code),
         .done  (done),
         .clkc  (clkc)

@@ -51,6 +51,7 @@ The channel is shown below. hoap_core contains the bias, the OTA and the feedbac
                          |                                       | cmp
                    +-----------+                                 |
       clk, rst_n ->| hoap_sar  |<--------------------------------+
+     dual, phase ->|           |
                    +-----------+
 
 3 Pins
@@ -69,12 +70,14 @@ code5..code0    hoap_afe   input       DAC code, from hoap_sar
 done            hoap_afe   input       search finished, switches the half-step unit on
 clkc            hoap_afe   input       comparator clock, decision on its rising edge
 cmp             hoap_afe   output      high when out lies above vref
-clk             hoap_sar   input       12.5 kHz, 2 µs high phase
+clk             hoap_sar   input       13.3 kHz (75 µs period), 2 µs high phase
 rst_n           hoap_sar   input       power-on reset, asserted low, asynchronous
 cmp             hoap_sar   input       comparator decision
-code[5:0]       hoap_sar   output      DAC code, changes on the falling edge of clk
-done            hoap_sar   output      raised after the last decision
-clkc            hoap_sar   output      clk gated to the six trials
+dual            hoap_sar   input       two-phase mode, static, taken while rst_n is low
+phase           hoap_sar   input       LED of the slot that begins at the next falling edge of clk
+code[5:0]       hoap_sar   output      DAC code of the slot's phase, changes on the falling edge of clk
+done            hoap_sar   output      raised after the last decision of every search
+clkc            hoap_sar   output      clk gated to the slots that hold a trial
 ==============  =========  ==========  ====================================================
 
 4 Operating conditions
@@ -91,7 +94,7 @@ reference vref          0.35 V              through 1 kΩ in every bench
 photodiode              10 pF               dark current 1 nA at 27 °C, doubling every 10 °C
 ambient photocurrent    0 to 3.5 µA
 output load             2 pF                plus the comparator, in every bench
-clock clk               12.5 kHz            2 µs high, 5 ns edges through 1 kΩ
+clock clk               13.3 kHz            75 µs period, 2 µs high, 5 ns edges through 1 kΩ
 supply ramp             10 µs               rst_n released 2 µs after its end
 ======================  ==================  ================================================
 
@@ -173,17 +176,17 @@ The DNL of the DAC over the 300 fixed-seed mismatch samples of ``make mismatch``
 7 Calibration
 =============
 
-The bench ramps vdd in 10 µs and releases rst_n at 12 µs. hoap_sar holds code 0 for one clock period while the bias settles, then tries bits 5 to 0 in turn, one a clock period, and keeps a bit when cmp is high. The comparator decides at the rising edge of clkc and the code changes at the falling edge of clk, so each trial settles for 78 µs. After the sixth decision done is raised, clkc stays low and the half-step unit is switched on. The sequence is given in the table below, with the times of the channel bench, which are the same at every corner.
+The bench ramps vdd in 10 µs and releases rst_n at 12 µs. hoap_sar holds code 0 for one clock period while the bias settles, then tries bits 5 to 0 in turn, one a clock period, and keeps a bit when cmp is high. The comparator decides at the rising edge of clkc and the code changes at the falling edge of clk, so each trial settles for 73 µs. After the sixth decision done is raised, clkc stays low and the half-step unit is switched on. The sequence is given in the table below, with the times of the channel bench, which are the same at every corner.
 
 =========================================  ==========
 Event                                      Time
 =========================================  ==========
 supply ramp ends                           10 µs
 rst_n released                             12 µs
-first falling edge of clk after release    90 µs
-MSB trial starts (code 32)                 170 µs
-last decision, done raised                 650 µs
-output settled, 5 τ with τ ≤ 11.8 µs       ≤ 710 µs
+first falling edge of clk after release    85 µs
+MSB trial starts (code 32)                 160 µs
+last decision, done raised                 610 µs
+output settled, 5 τ with τ ≤ 11.8 µs       ≤ 670 µs
 specification                              1000 µs
 =========================================  ==========
 

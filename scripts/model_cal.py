@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # model_cal.py   channel model parameters from block simulations
 # -----------------------------------------------------------------------------
-"""Usage: model_cal.py code | sweep | params
+"""Usage: model_cal.py code | sweep | params [--pair N] [--start A] [--stop A] [--step A]
 
 Runs as a sign-off command bench at one corner. It simulates the blocks of
 the channel through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes the model's
@@ -10,9 +10,14 @@ parameter file into $SIGNOFF_DIR, and then
 
   code    runs the transistor channel and the model at the ambient current
           $SIGNOFF_IAMB and prints code_error, the distance of the two final
-          codes in DAC steps
-  sweep   runs the model over an ambient sweep and prints the worst residual
-          of the calibrated output and the number of codes never returned
+          codes in DAC steps, then the two-phase transistor channel and the
+          model at photocurrent pair N (1 to 3, the pairs of the two-phase
+          channel bench, 1 by default) and prints dual_code_error, the larger
+          of the two phases' code distances
+  sweep   runs the model over an ambient sweep in one phase, and over the
+          pairs (A, 3.5 uA - A) of the same grid in two phases, interleaved and
+          blocked; prints the worst residual of the calibrated output and the
+          number of codes never returned, for each mode
   params  stops after the parameter file
 
 The full sweep in 1 nA steps is the same command with --step 1e-9."""
@@ -29,6 +34,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CODES = 64
 V_REF = 0.35
+TOTAL = 3.5e-6
+
+# photocurrent pairs of the two-phase channel bench: phase A, phase B, schedule
+PAIRS = {
+    1: (0.4e-6, 3.3e-6, "interleaved"),
+    2: (3.3e-6, 0.4e-6, "interleaved"),
+    3: (1.7e-6, 1.75e-6, "blocked"),
+}
+SCHEDULES = ("interleaved", "blocked")
 
 TIA_NAMES = ("v_ground", "i_dark", "r_f", "c_f", "out_high", "pd_low", "out_low", "pd_high")
 MODEL_SOURCES = ("model/hoap_model_params.sv", "model/hoap_bias_model.sv",
@@ -207,16 +221,42 @@ def compile_model(folder):
     return image
 
 
-def run_model(image, parameter_file, start, stop, step, folder):
-    log = folder / "model_sweep.log"
-    command = ["vvp", "-n", str(image), f"+model_params={parameter_file}",
-               f"+from={start:.6e}", f"+to={stop:.6e}", f"+step={step:.6e}"]
+def grid_arguments(start, stop, step):
+    """The model bench's +from, +to and +step, and the number of points that
+    it counts from the same printed values."""
+    values = [float(f"{value:.6e}") for value in (start, stop, step)]
+    arguments = [f"+{name}={value:.6e}" for name, value in zip(("from", "to", "step"), values)]
+    return arguments, int((values[1] - values[0]) / values[2] + 0.5) + 1
+
+
+def run_vvp(image, arguments, log):
     with open(log, "w") as output:
-        status = subprocess.run(command, cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(["vvp", "-n", str(image)] + arguments, cwd=log.parent,
+                                stdout=output, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise SimulationError(f"model sweep exited with {status}, see {log}")
-    return read_sweep(log.read_text().splitlines(), str(log))
+    return log.read_text().splitlines()
+
+
+def check_count(rows, expected, source):
+    if len(rows) != expected:
+        raise SimulationError(f"{source}: {len(rows)} result lines, {expected} expected")
+    return rows
+
+
+def run_model(image, parameter_file, start, stop, step, folder):
+    log = folder / "model_sweep.log"
+    grid, points = grid_arguments(start, stop, step)
+    lines = run_vvp(image, [f"+model_params={parameter_file}"] + grid, log)
+    return check_count(read_sweep(lines, str(log)), points, str(log))
+
+
+def run_dual(image, parameter_file, start, stop, step, schedule, folder, total=TOTAL):
+    log = folder / f"model_dual_{schedule}.log"
+    grid, points = grid_arguments(start, stop, step)
+    lines = run_vvp(image, [f"+model_params={parameter_file}"] + grid
+                    + [f"+dual={schedule}", f"+total={total:.6e}"], log)
+    return check_count(read_dual(lines, str(log)), points, str(log))
 
 
 def read_sweep(lines, source="sweep"):
@@ -239,6 +279,30 @@ def read_sweep(lines, source="sweep"):
     return rows
 
 
+def read_dual(lines, source="dual"):
+    """Rows ((ambient, code, out) of phase A, the same of phase B) of the
+    two-phase model sweep's result lines."""
+    rows = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0] != "ambient_a":
+            continue
+        fields = dict(zip(words[0::2], words[1::2]))
+        try:
+            row = tuple((float(fields[f"ambient_{phase}"]), int(fields[f"code_{phase}"]),
+                         float(fields[f"out_{phase}"])) for phase in "ab")
+            float(fields["done_us"])
+        except (KeyError, ValueError):
+            raise SimulationError(f"{source}:{number}: unreadable result line {line.strip()!r}")
+        for ambient, code, out in row:
+            if not (math.isfinite(ambient) and math.isfinite(out) and 0 <= code < CODES):
+                raise SimulationError(f"{source}:{number}: value out of range in {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise SimulationError(f"{source}: no result lines")
+    return rows
+
+
 def sweep_figures(rows, v_ref=V_REF):
     """Worst |out - v_ref| in mV, and the codes from 0 to the highest code
     returned that the search never returned."""
@@ -248,7 +312,17 @@ def sweep_figures(rows, v_ref=V_REF):
     return residual_mv, missing
 
 
-def channel_code(folder, ambient):
+def dual_figures(rows, v_ref=V_REF):
+    """The figures of sweep_figures for two-phase rows: the worst residual
+    over both phases, and each phase's missing codes."""
+    figures = [sweep_figures([row[phase] for row in rows], v_ref) for phase in (0, 1)]
+    residual_mv = max(residual for residual, _ in figures)
+    return residual_mv, {"A": figures[0][1], "B": figures[1][1]}
+
+
+def logic_link(folder):
+    """The logic image, linked into the run folder under the name that
+    inline_deck puts in place of $ROOT/build/rtl/hoap_sar.vvp."""
     image = ROOT / "build/rtl/hoap_sar.vvp"
     if not image.exists():
         raise SimulationError("build/rtl/hoap_sar.vvp is missing (make rtl)")
@@ -256,13 +330,30 @@ def channel_code(folder, ambient):
     link = folder / "hoap_sar.vvp"
     if not link.exists():
         link.symlink_to(image)
-    deck = inline_deck(BENCHES / "channel.sp", {"iamb": f"{ambient:.6e}"}, "hoap_sar.vvp")
+    return link.name
+
+
+def dac_code(value, source):
+    if value != round(value) or not 0 <= value < CODES:
+        raise SimulationError(f"{source}: code {value} is not a DAC code")
+    return int(round(value))
+
+
+def channel_code(folder, ambient):
+    link = logic_link(folder)
+    deck = inline_deck(BENCHES / "channel.sp", {"iamb": f"{ambient:.6e}"}, link)
     report = run_ngspice("channel", deck, folder)
     values = printed_values(report, ("code", "t_done_us"), "channel")
-    code = values["code"]
-    if code != round(code) or not 0 <= code < CODES:
-        raise SimulationError(f"channel: code {code} is not a DAC code")
-    return int(round(code))
+    return dac_code(values["code"], "channel")
+
+
+def channel_dual_codes(folder, pair):
+    link = logic_link(folder)
+    deck = inline_deck(BENCHES / "channel_dual.sp", {"pair": str(pair)}, link)
+    report = run_ngspice("channel_dual", deck, folder)
+    values = printed_values(report, ("code_a", "code_b", "t_done_us"), "channel_dual")
+    return (dac_code(values["code_a"], "channel_dual"),
+            dac_code(values["code_b"], "channel_dual"))
 
 
 # =============================================================================
@@ -272,8 +363,9 @@ def channel_code(folder, ambient):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("mode", choices=("code", "sweep", "params"))
+    parser.add_argument("--pair", type=int, choices=sorted(PAIRS), default=1)
     parser.add_argument("--start", type=float, default=0.0)
-    parser.add_argument("--stop", type=float, default=3.5e-6)
+    parser.add_argument("--stop", type=float, default=TOTAL)
     parser.add_argument("--step", type=float, default=10e-9)
     arguments = parser.parse_args(argv[1:])
 
@@ -282,6 +374,10 @@ def main(argv):
             raise SimulationError(f"{name} is not set; run under signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
+    if arguments.mode == "code":
+        ambient = float(os.environ.get("SIGNOFF_IAMB", "nan"))
+        if not math.isfinite(ambient):
+            raise SimulationError("SIGNOFF_IAMB is not set")
 
     # block simulations
     parameters = block_parameters(folder / "blocks")
@@ -299,18 +395,27 @@ def main(argv):
 
     # transistors against the model at one ambient
     if arguments.mode == "code":
-        ambient = float(os.environ.get("SIGNOFF_IAMB", "nan"))
-        if not math.isfinite(ambient):
-            raise SimulationError("SIGNOFF_IAMB is not set")
         transistors = channel_code(folder / "channel", ambient)
         rows = run_model(image, parameter_file, ambient, ambient, 1e-9, folder)
         model = rows[0][1]
         print(f"channel_code = {transistors}")
         print(f"model_code = {model}")
         print(f"code_error = {abs(model - transistors)}")
+
+        # transistors against the model at one pair, two phases
+        ambient_a, ambient_b, schedule = PAIRS[arguments.pair]
+        transistors = channel_dual_codes(folder / "channel_dual", arguments.pair)
+        rows = run_dual(image, parameter_file, ambient_a, ambient_a, 1e-9, schedule, folder,
+                        total=ambient_a + ambient_b)
+        model = (rows[0][0][1], rows[0][1][1])
+        print(f"channel_code_a = {transistors[0]}")
+        print(f"channel_code_b = {transistors[1]}")
+        print(f"model_code_a = {model[0]}")
+        print(f"model_code_b = {model[1]}")
+        print(f"dual_code_error = {max(abs(m - t) for m, t in zip(model, transistors))}")
         return 0
 
-    # ambient sweep
+    # ambient sweep, one phase
     rows = run_model(image, parameter_file, arguments.start, arguments.stop,
                      arguments.step, folder)
     residual_mv, missing = sweep_figures(rows)
@@ -319,6 +424,22 @@ def main(argv):
     print(f"missing_codes = {len(missing)}")
     if missing:
         print("never returned: " + " ".join(str(code) for code in missing))
+
+    # pairs (A, 3.5 uA - A) of the same grid, two phases
+    residuals = []
+    never = {}
+    for schedule in SCHEDULES:
+        rows = run_dual(image, parameter_file, arguments.start, arguments.stop,
+                        arguments.step, schedule, folder)
+        residual_mv, missing = dual_figures(rows)
+        residuals.append(residual_mv)
+        for phase, codes in missing.items():
+            never[f"phase {phase}, {schedule}"] = codes
+    print(f"dual_residual_mv = {max(residuals):.2f}")
+    print(f"dual_missing_codes = {sum(len(codes) for codes in never.values())}")
+    for where, codes in never.items():
+        if codes:
+            print(f"never returned in {where}: " + " ".join(str(code) for code in codes))
     return 0
 
 

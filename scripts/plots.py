@@ -4,8 +4,8 @@
 # -----------------------------------------------------------------------------
 """Usage: plots.py [PLOT ...]
 
-PLOT is one of zt, calibration, noise, dnl, residual, layout, layout_idac and
-layout_comparator, and every plot is made when none is named. The PNGs go to
+PLOT is one of zt, calibration, dual, noise, dnl, residual, layout, layout_idac
+and layout_comparator, and every plot is made when none is named. The PNGs go to
 doc/plots, and doc/plots/runs.txt records the run folder, the command and the
 netlist behind each of them."""
 
@@ -47,6 +47,7 @@ COLOURS     = {"tt_1v20_27c": "tab:blue", "ss_1v08_0c": "tab:orange", "ff_1v32_7
 
 VREF_V      = 0.35
 AMBIENT_A   = 2.35e-6
+DUAL_PAIR   = 1
 NOISE_MAX   = 0.5
 DNL_MAX     = 0.5
 RESIDUAL_MV = 100
@@ -286,6 +287,59 @@ def plot_calibration():
 
 
 # =============================================================================
+# Two-phase calibration and phase edges
+# =============================================================================
+
+def plot_dual():
+    if not os.path.isfile(os.path.join(ROOT, IMAGE)):
+        raise PlotError(f"the logic's image {IMAGE} is missing; run make rtl first")
+    out = f"{RUNS}/channel_dual_tt"
+    folder, sim = signoff_sim("channel_dual", TYPICAL, out, at=f"pair={DUAL_PAIR}")
+    bits = ["v(c5)", "v(c4)", "v(c3)", "v(c2)", "v(c1)", "v(c0)"]
+    saved = ["v(out)", "v(done)", "v(phase)", *bits]
+    rerun_record, figures = rerun(folder, out, ["wrdata dual.txt " + " ".join(saved)], ["dual.txt"])
+    data = read_wrdata(os.path.join(folder, "dual.txt"))
+    time_us = data["time"] * 1e6
+
+    level = data["v(done)"].max() / 2
+    code = sum((data[bit] > level).astype(int) << (5 - index) for index, bit in enumerate(bits))
+    phase_b = data["v(phase)"] > level
+    if data["v(done)"][-1] < level or not phase_b.any():
+        raise PlotError(f"done did not rise or phase never switched in {relative(folder)}")
+    done_at = time_us[np.argmax(data["v(done)"] > level)]
+    final = {"A": figures["code_a"], "B": figures["code_b"]}
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8),
+                                          gridspec_kw={"height_ratios": [3, 2]})
+    upper.plot(time_us, data["v(out)"], color="tab:blue", linewidth=1, label="out")
+    upper.axhline(VREF_V, color="black", linestyle="--", linewidth=1, label="vref, 0.35 V")
+    upper.axvline(done_at, color="tab:red", linewidth=1, label=f"done, {done_at:.0f} µs")
+    upper.set_ylabel("Voltage (V)")
+    upper.set_ylim(-0.2, 1.25)
+    upper.grid(True, alpha=0.3)
+    upper.legend(loc="upper right", fontsize="small")
+
+    lower.step(time_us, code, where="post", color="tab:purple", linewidth=1,
+               label=f"code, final A {final['A']:.0f} and B {final['B']:.0f}")
+    lower.fill_between(time_us, -2, 66, where=phase_b, step="post", color="tab:orange", alpha=0.15,
+                       linewidth=0, label="phase B (input)")
+    lower.set_ylabel("Code")
+    lower.set_ylim(-2, 66)
+    lower.set_yticks([0, 16, 32, 48, 63])
+    lower.grid(True, alpha=0.3)
+    lower.legend(loc="upper right", fontsize="small")
+    lower.set_xlabel("Time (µs)")
+    lower.set_xlim(0, time_us[-1])
+    figure.tight_layout()
+    size = save(figure, "dual_calibration.png")
+
+    notes = [f"two-phase channel bench, pair {DUAL_PAIR}: 0.4 uA in phase A and 3.3 uA in phase B, "
+             f"interleaved, final codes {final['A']:.0f} and {final['B']:.0f}, done at "
+             f"{figures['t_done_us']:.1f} us, then four phase edges and a 0.5 uA pulse in each phase"]
+    return size, [simulated(TYPICAL, folder, sim, rerun_record, out)], notes
+
+
+# =============================================================================
 # Input-referred noise
 # =============================================================================
 
@@ -490,6 +544,7 @@ def layout_plot(cell, image_name, width):
 PLOTS = {
     "zt":                ("zt_frequency.png",       plot_zt),
     "calibration":       ("calibration.png",        plot_calibration),
+    "dual":              ("dual_calibration.png",   plot_dual),
     "noise":             ("noise.png",              plot_noise),
     "dnl":               ("dnl.png",                plot_dnl),
     "residual":          ("model_residual.png",     plot_residual),

@@ -2,16 +2,17 @@
 * hoap_sar_cosim.spice   hoap_sar in Icarus under d_cosim
 * -----------------------------------------------------------------------------
 
-.subckt hoap_sar_cosim vdd vss clk rst_n cmp code5 code4 code3 code2 code1 code0 done clkc
+.subckt hoap_sar_cosim vdd vss clk rst_n cmp dual phase code5 code4 code3 code2 code1 code0 done clkc
 
 * Input bridges
-ain [%vd(clk vss) %vd(rst_n vss) %vd(cmp vss)] [clk_d rst_n_d cmp_d] sar_in
+ain [%vd(clk vss) %vd(rst_n vss) %vd(cmp vss) %vd(dual vss) %vd(phase vss)]
++   [clk_d rst_n_d cmp_d dual_d phase_d] sar_in
 
 * Logic
 * Icarus takes every input port and then every output port of
 * hoap_sar_cosim_top in declaration order, with the most significant bit of a
 * vector first.
-asar [clk_d rst_n_d cmp_d]
+asar [clk_d rst_n_d cmp_d dual_d phase_d]
 +    [code5_d code4_d code3_d code2_d code1_d code0_d done_d clkc_d] sar_logic
 
 * Output bridges

@@ -8,8 +8,8 @@ current_design hoap_sar
 # Clocks
 # =============================================================================
 
-# 12.5 kHz, 2 us high
-create_clock -name clk -period 80000 -waveform {0 2000} [get_ports clk]
+# 13.3 kHz, 2 us high
+create_clock -name clk -period 75000 -waveform {0 2000} [get_ports clk]
 
 # The comparator clock gate, found back from the clkc port through any buffers
 # because synthesis renames it. Returns its output and its two inputs.
@@ -66,10 +66,10 @@ set_timing_derate -late  1.05
 # =============================================================================
 
 # drivers and loads
-# cmp arrives through a kit buffer (sg13g2_buf_1), and every output drives one
-# such buffer and its wire (10 fF).
+# cmp, phase and dual arrive through a kit buffer (sg13g2_buf_1), and every
+# output drives one such buffer and its wire (10 fF).
 set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {clk rst_n}]
-set_driving_cell -lib_cell sg13g2_buf_1 [get_ports cmp]
+set_driving_cell -lib_cell sg13g2_buf_1 [get_ports {cmp phase dual}]
 set_load 0.010 [get_ports {code[*] done clkc}]
 
 # The comparator gets 1.5 us of the 2 us high phase to decide and to pass the
@@ -77,10 +77,15 @@ set_load 0.010 [get_ports {code[*] done clkc}]
 set_input_delay  -clock clkc -max  1500 [get_ports cmp]
 set_input_delay  -clock clkc -min     0 [get_ports cmp]
 
-# The DAC and the amplifier need 66 us of the 78 us trial to settle before the
+# The DAC and the amplifier need 66 us of the 73 us trial to settle before the
 # next decision, and the code must hold while the comparator decides.
 set_output_delay -clock clkc -max 66000 [get_ports {code[*] done}]
 set_output_delay -clock clkc -min -1500 [get_ports {code[*] done}]
+
+# The timing engine changes phase while clk is high, at most 1 us after clk
+# rises, and the falling edge takes it.
+set_input_delay  -clock clk  -max  1000 [get_ports phase]
+set_input_delay  -clock clk  -min     0 [get_ports phase]
 
 # clkc carries the forwarded clock alone and has no output delay. The enable's
 # path through the gate is judged by the data checks above.
@@ -92,3 +97,18 @@ set_output_delay -clock clkc -min -1500 [get_ports {code[*] done}]
 set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay 1000 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# dual is static and reaches only the mode latch, whose enable is rst_n, so it
+# is taken under reset alone and has no path to time against clk. A change of
+# dual is followed by a reset.
+set_false_path -from [get_ports dual]
+
+# The mode latch has no clock, and its output moves only while rst_n holds the
+# flops in reset. Its paths to the flops are bounded like the release, because
+# left unconstrained they would be missing from the reported slack.
+set mode_latch [get_cells -filter "ref_name==sg13g2_dllrq_1"]
+if {[llength $mode_latch] != 1} {
+    error "hoap_sar.sdc: [llength $mode_latch] mode latches (sg13g2_dllrq_1), expected 1"
+}
+set_max_delay 1000 -from $mode_latch
+set_false_path -hold -from $mode_latch

@@ -11,7 +11,7 @@ Co-simulation smoke test of hoap_sar_cosim
 * =============================================================================
 
 Vdd   vdd     0       {vdd}
-Vclk  clk_src 0       PULSE(0 {vdd} 9.9u 5n 5n 1.995u 80u)
+Vclk  clk_src 0       PULSE(0 {vdd} 9.9u 5n 5n 1.995u 75u)
 Vrst  rst_src 0       PWL(0 0 12u 0 12.005u {vdd})
 Rclk  clk_src clk     1k
 Rrst  rst_src rst_n   1k
@@ -24,7 +24,7 @@ Bcmp  cmp_src 0       V = {vdd} * u(37.5 - v(word))
 Rcmp  cmp_src cmp     1k
 Ccmp  cmp     0       100f
 
-xsar vdd 0 clk rst_n cmp code5 code4 code3 code2 code1 code0 done clkc hoap_sar_cosim
+xsar vdd 0 clk rst_n cmp 0 0 code5 code4 code3 code2 code1 code0 done clkc hoap_sar_cosim
 
 * =============================================================================
 * Run and figures

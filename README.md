@@ -34,6 +34,7 @@ The channel is shown below. hoap_core contains the bias, the OTA and the feedbac
                          |                                       | cmp
                    +-----------+                                 |
       clk, rst_n ->| hoap_sar  |<--------------------------------+
+     dual, phase ->|           |
                    +-----------+
 ```
 
@@ -49,6 +50,19 @@ The ports of the channel, spice/hoap_afe.spice, are listed in the table below. A
 | done          | input     | search finished, switches on the half-step unit       |
 | clkc          | input     | comparator clock, decides on its rising edge          |
 | cmp           | output    | high when out is above vref                           |
+
+The ports of the logic, rtl/hoap_sar.sv, are listed in the table below. Slots are clk periods, each beginning at a falling edge of clk.
+
+| Port          | Direction | Function                                              |
+|---------------|-----------|-------------------------------------------------------|
+| clk           | input     | 13.3 kHz (75 µs period), 2 µs high                    |
+| rst_n         | input     | power-on reset, asserted low, asynchronous            |
+| cmp           | input     | comparator decision                                   |
+| dual          | input     | 0: one phase, 1: two phases with a code each; static, taken while rst_n is low |
+| phase         | input     | LED of the slot that begins at the next falling edge of clk (0: A, 1: B), changed while clk is high; ignored with dual at 0 |
+| code[5:0]     | output    | DAC code of the slot's phase, changes on the falling edge of clk |
+| done          | output    | raised once every search is finished                  |
+| clkc          | output    | clk gated to the slots that hold a trial              |
 
 ## 3 Drawn blocks
 
