@@ -9,9 +9,9 @@ Hoap receive channel
 1 Description
 =============
 
-Hoap is the receive channel of a wearable heart-rate chip on IHP SG13G2. A 500 kΩ transimpedance amplifier holds the photodiode at a 0.35 V virtual ground, and at power-up a 6-bit current DAC, set by a successive-approximation search, cancels the ambient photocurrent. The output then rests within half a DAC step of 0.35 V, and the swing above it is left for the pulsatile LED signal. The channel runs from 1.08 V to 1.32 V over 0 °C to 70 °C on sg13_lv devices, the kit's rppd resistors and its cap_cmim capacitors.
+Hoap is the receive channel of a wearable heart-rate chip on IHP SG13G2. A 500 kΩ transimpedance amplifier holds the photodiode at a 0.35 V virtual ground, and at power-up a 6-bit current DAC, set by a successive-approximation search, cancels the ambient photocurrent. The output then rests within half a DAC step of 0.35 V, and the swing above it is left for the pulsatile LED signal. In its two-phase mode the logic keeps a code for each of two LED phases and switches the DAC with the phase of each slot (section 8). The channel runs from 1.08 V to 1.32 V over 0 °C to 70 °C on sg13_lv devices, the kit's rppd resistors and its cap_cmim capacitors.
 
-The design rests on ratio tracking. A beta multiplier with K = 4 sets the bias current to about 1.16·U_T·ln K / R_b, and the DAC step is a tenth of it. R_b is an rppd unit of the same width and orientation as the units of R_f, drawn in the same array, so the output step I_LSB·R_f does not move with the sheet resistance of rppd. It grows with absolute temperature only, together with the bias current. The table below gives the output step at the corners and at the two crossings in which the passives run against the transistors, from the block simulations of the model (section 8) on the extracted blocks: the corners from ``make sweep``, the crossings from model_cal run alone there (``signoff sim benches/crossings.toml model_cal --corner ... --at iamb=2.35e-6``).
+The design rests on ratio tracking. A beta multiplier with K = 4 sets the bias current to about 1.16·U_T·ln K / R_b, and the DAC step is a tenth of it. R_b is an rppd unit of the same width and orientation as the units of R_f, drawn in the same array, so the output step I_LSB·R_f does not move with the sheet resistance of rppd. It grows with absolute temperature only, together with the bias current. The table below gives the output step at the corners and at the two crossings in which the passives run against the transistors, from the block simulations of the model (section 9) on the extracted blocks: the corners from ``make sweep``, the crossings from model_cal run alone there (``signoff sim benches/crossings.toml model_cal --corner ... --at iamb=2.35e-6``).
 
 ================================  ========  ==========  ===========
 Corner                            R_f, kΩ   step, nA    step at out
@@ -101,33 +101,40 @@ supply ramp             10 µs               rst_n released 2 µs after its end
 5 Electrical characteristics
 ============================
 
-The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, in the CI run of a fresh clone of the sources as committed here (design notes, section 7.1). Every bench simulates the extracted netlists of hoap_core, hoap_idac and hoap_comparator, with the kit buffers as the kit's netlists. dac_dnl and comp_offset judge the extracted DAC and comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 8). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The limits are the specification's.
+The figures below come from one whole sign-off run, ``signoff run signoff/hoap.toml -j 8`` as ``make test`` calls it, on the netlists, benches and logic committed here (design notes, section 7.1). Every bench simulates the extracted netlists of hoap_core, hoap_idac and hoap_comparator, with the kit buffers as the kit's netlists. dac_dnl and comp_offset judge the extracted DAC and comparator. The model rows come from the real-number model with parameters from block simulations at the same corner (section 9). Typical is tt, and minimum and maximum are taken over the three corners and, for the channel, over ambient currents of 0, 1.15, 2.35 and 3.5 µA. The limits are the specification's.
 
-=================================  ========  ========  ========  ===============  ==============
-Parameter                          Min       Typ       Max       Limit            Source
-=================================  ========  ========  ========  ===============  ==============
-transimpedance at 100 Hz, kΩ       450.7     496.7     544.0     375 to 625       extracted
-−3 dB bandwidth, kHz               13.46     16.23     19.86     ≥ 10             extracted
-loop phase margin, °               65.1      68.8      71.7      ≥ 55             extracted
-input noise at 1 kHz, pA/√Hz       0.313     0.345     0.406     ≤ 0.5            extracted
-PSRR at 1 kHz, dB                  52.9      55.7      55.7      ≥ 50 (stretch)   extracted
-bias settling after ramp, µs       1.48      2.55      6.21      ≤ 20             extracted
-start-up branch current, nA        26.1      39.8      55.7      ≤ 100            extracted
-bias restart from zero, µs         1.33      2.83      3.63      ≤ 20 (own row)   extracted
-settling over the range, µs        0.51      5.20      6.21      ≤ 20 (own row)   extracted
-start-up current over range, nA    23.3      52.1      63.7      ≤ 100 (own row)  extracted
-calibration done, µs               650.0     650.0     650.0     ≤ 1000           extracted
-output error after trim, mV        2.9       25.4      25.4      ≤ 100            extracted
-pulse transimpedance, kΩ           450.7     496.8     544.0     375 to 625       extracted
-supply current, µA                           19.69               ≤ 50             extracted
-DAC DNL, 30 samples, LSB                               0.0926    ≤ 0.5            extracted
-comparator offset sigma, mV                            2.31      ≤ 10             extracted
-model code against transistors     0         0         0         ≤ 1 LSB          model
-model residual, 10 nA sweep, mV    26.3      31.1      42.5      ≤ 100 (own row)  model
-codes never returned               0         0         0         0 (own row)      model
-=================================  ========  ========  ========  ===============  ==============
+=================================  ========  ========  ========  =================  ==============
+Parameter                          Min       Typ       Max       Limit              Source
+=================================  ========  ========  ========  =================  ==============
+transimpedance at 100 Hz, kΩ       450.7     496.7     544.0     375 to 625         extracted
+−3 dB bandwidth, kHz               13.46     16.23     19.86     ≥ 10               extracted
+loop phase margin, °               65.1      68.8      71.7      ≥ 55               extracted
+input noise at 1 kHz, pA/√Hz       0.313     0.345     0.406     ≤ 0.5              extracted
+PSRR at 1 kHz, dB                  52.9      55.7      55.7      ≥ 50 (stretch)     extracted
+bias settling after ramp, µs       1.48      2.55      6.21      ≤ 20               extracted
+start-up branch current, nA        26.1      39.8      55.7      ≤ 100              extracted
+bias restart from zero, µs         1.33      2.83      3.63      ≤ 20 (own row)     extracted
+settling over the range, µs        0.51      5.20      6.21      ≤ 20 (own row)     extracted
+start-up current over range, nA    23.3      52.1      63.7      ≤ 100 (own row)    extracted
+calibration done, µs               610.0     610.0     610.0     ≤ 1000             extracted
+output error after trim, mV        2.9       25.4      25.4      ≤ 100              extracted
+pulse transimpedance, kΩ           450.7     496.8     544.0     375 to 625         extracted
+supply current, µA                           19.69               ≤ 50               extracted
+DAC DNL, 30 samples, LSB                               0.0926    ≤ 0.5              extracted
+comparator offset sigma, mV                            2.31      ≤ 10               extracted
+two-phase calibration done, µs     985.0     985.0     985.0     ≤ 1000 (own row)   extracted
+two-phase output error, mV         13.3      14.2      35.3      ≤ 100 (own row)    extracted
+settling after a phase edge, µs    23.5      37.2      38.5      ≤ 60 (own row)     extracted
+two-phase pulse Z_T, kΩ            450.6     496.4     544.0     375 to 625 (own)   extracted
+model code against transistors     0         0         0         ≤ 1 LSB            model
+model residual, 10 nA sweep, mV    26.3      31.1      42.5      ≤ 100 (own row)    model
+codes never returned               0         0         0         0 (own row)        model
+two-phase model code error         0         0         0         ≤ 1 LSB (own)      model
+two-phase model residual, mV       28.4      31.7      42.5      ≤ 100 (own row)    model
+two-phase codes never returned     0         0         0         0 (own row)        model
+=================================  ========  ========  ========  =================  ==============
 
-The restart and the two rows over the range are run at the four ends of the supply and temperature range at each process corner, and their typical figure is the worst of the four at tt. The typical output error is the worst of the four ambient currents at tt. The supply current is taken at tt with 3.5 µA of ambient after calibration, and the logic's own supply current is not in it. Its leakage is 83.3 nW at the slow library corner and 48.6 nW at the fast one, from the flow's power report (section 9). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Matching is judged at ss, 1.08 V and 0 °C alone, on 30 fixed-seed mismatch samples.
+The restart and the two rows over the range are run at the four ends of the supply and temperature range at each process corner, and their typical figure is the worst of the four at tt. The two-phase rows run the three photocurrent pairs of section 8 and take the worse phase of each run, and their typical figure is the worst of the three pairs at tt. The two-phase model rows run the model over the pairs (A, 3.5 µA − A) in 10 nA steps, interleaved and blocked. The typical output error is the worst of the four ambient currents at tt. The supply current is taken at tt with 3.5 µA of ambient after calibration, and the logic's own supply current is not in it. Its leakage is 198 nW at the slow library corner and 116 nW at the fast one, from the flow's power report (section 10). The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Matching is judged at ss, 1.08 V and 0 °C alone, on 30 fixed-seed mismatch samples.
 
 5.1 Start-up
 ------------
@@ -196,7 +203,58 @@ A calibration against 2.35 µA of ambient at tt is shown below, with a 0.5 µA p
 
    Calibration at tt with 2.35 µA of ambient, extracted blocks, logic under d_cosim
 
-8 Real-number model
+8 Two-phase mode
+================
+
+With dual high while rst_n is low, hoap_sar keeps a cancellation code for each of two LED phases, so that out rests near 0.35 V in the slots of both LEDs and the pulsatile part of each LED's signal keeps the full swing. A slot is one clk period, from one falling edge to the next. The chip's timing engine sets phase while clk is high and switches the LED at the following falling edge, where hoap_sar loads code with the present trial or the final code of that slot's phase, so the DAC and the LED switch at one edge. The decision at the end of a slot belongs to that slot's phase, each phase's search advances only in its own slots, and clkc runs only in slots whose phase still has a trial pending. Interleaved (ABAB) and blocked (six A slots, then six B slots) schedules therefore both calibrate. done rises once both searches are done and switches the half-step unit on in both phases. dual is held by a latch that is open only while rst_n is low, so a change of dual takes effect at the next reset, which also calibrates both phases again. With dual low, phase is ignored and the sequence of section 7 is unchanged.
+
+The ports of the mode are given in the table below.
+
+==============  ==========  ================================================================
+Pin             Direction   Function
+==============  ==========  ================================================================
+dual            input       0: one phase; 1: two phases, a code each. Static, taken while rst_n is low
+phase           input       LED of the slot that begins at the next falling edge of clk (0: A, 1: B), changed while clk is high
+code[5:0]       output      trial or final code of the slot's phase
+done            output      raised when both searches are done
+==============  ==========  ================================================================
+
+In the mode the first trial of both phases starts at the first falling edge of clk after the release. It needs no settling period of its own, because the bias settles within 6.3 µs of the end of the supply ramp at every corner (section 5), early in the first slot. Twelve slots follow, one decision each, so at the worst clock phase, with the first falling edge 75 µs after the release, done rises at 987 µs. The sequence is given in the table below, with the times of the two-phase channel bench, whose clock falls 73 µs after the release.
+
+=================================================  ==========  ==================
+Event                                              Bench       Worst clock phase
+=================================================  ==========  ==================
+rst_n released                                     12 µs       12 µs
+first falling edge, MSB trial of both phases       85 µs       87 µs
+last decision, done raised                         985 µs      987 µs
+specification                                      1000 µs     1000 µs
+=================================================  ==========  ==================
+
+After calibration every phase edge changes the photocurrent and the code together. out steps between the two phases' trimmed levels, which lie less than one DAC step apart, and the charge of the skew between the LED's edge and the code's settles with τ = R_f·C_f. The channel must come within 2 mV of its end-of-slot level within 60 µs of the edge, which leaves 15 µs of the slot for the outside converter's sample.
+
+The two-phase channel bench (benches/channel_dual.sp) runs the whole channel on the extracted blocks with dual high and a photocurrent that follows the phase schedule, with a 1 µs LED edge at the falling edge of clk. Its three pairs (A, B) are (0.4, 3.3) µA and (3.3, 0.4) µA interleaved and (1.7, 1.75) µA blocked. After calibration it runs four phase edges and then a 0.5 µA pulse over one slot of each phase. The results of the sign-off run are given in the table below. The trimmed error is the distance of out from 0.35 V at the end of a slot, the settling time is the worst of the four edges, and the transimpedance is the step of the end-of-slot level over the pulse.
+
+=======  ============  =========  ===============  ==========  =================
+Corner   Pair (µA)     Codes      Error, mV        Settling    Z_T, kΩ
+=======  ============  =========  ===============  ==========  =================
+tt       0.4, 3.3      4, 34      14.2, 0.3        37.2 µs     496.8, 496.4
+tt       3.3, 0.4      34, 4      0.3, 14.2        37.2 µs     496.8, 496.4
+tt       1.7, 1.75     17, 18     13.3, 9.4        23.5 µs     496.4, 496.4
+ss       0.4, 3.3      4, 41      24.8, 12.0       38.5 µs     544.1, 542.6
+ss       3.3, 0.4      41, 4      12.0, 24.8       38.5 µs     544.0, 542.7
+ss       1.7, 1.75     21, 22     1.2, 14.5        23.6 µs     542.7, 542.6
+ff       0.4, 3.3      2, 23      28.9, 16.1       23.6 µs     450.7, 450.6
+ff       3.3, 0.4      23, 2      16.1, 28.9       23.6 µs     450.7, 450.7
+ff       1.7, 1.75     11, 12     35.3, 6.5        24.1 µs     450.7, 450.6
+=======  ============  =========  ===============  ==========  =================
+
+Every run is done at 985.0 µs. The rows of the mode (dual_cal_time, dual_residual, dual_settle and dual_zt) judge the worse phase of each run against 1000 µs, 100 mV, 60 µs and 375 kΩ to 625 kΩ. A calibration of the first pair at tt and the phase edges after it are shown below.
+
+.. figure:: plots/dual_calibration.png
+
+   Two-phase calibration at tt, 0.4 µA in phase A and 3.3 µA in phase B interleaved, extracted blocks, logic under d_cosim
+
+9 Real-number model
 ===================
 
 The model in model/ is written in SystemVerilog with real numbers, one block a file, and runs in Icarus with the product logic hoap_sar. Its equations are those of the channel:
@@ -228,42 +286,42 @@ V_OS             7.289 mV    4.055 mV    9.898 mV
 
 C_f is the value that gives the model the channel's own bandwidth, and it lies within 1.3 % of the drawn 20 pF at tt. V_OS is the comparator's trip point in out − vref, taken 10 ns before the clock edge with the comparator wired in hoap_afe as in the channel, on the extracted blocks. It holds the kickback offset, which arises because out is held by the OTA and 2 pF while vref sits behind the bench's 1 kΩ. The static offset of comp_offset, with 1 kΩ on both inputs, is −0.301, 0.475 and −0.234 mV on the extracted comparator, and the corners carry no mismatch.
 
-The model_cal bench runs the block simulations, the transistor channel with the logic under d_cosim at 2.35 µA of ambient, and the model at the same ambient, and prints code_error. The final codes are given in the table below.
+The model_cal bench runs the block simulations, the transistor channel with the logic under d_cosim at 2.35 µA of ambient, and the model at the same ambient, and prints code_error. It then runs the two-phase channel bench at its first pair, 0.4 µA in phase A and 3.3 µA in phase B interleaved, and the model at the same pair and schedule, and prints dual_code_error, the larger of the two phases' code distances. The final codes are given in the table below.
 
-=========  ===================  =====  ==========
-Corner     Transistor channel   Model  code_error
-=========  ===================  =====  ==========
-tt         24                   24     0
-ss         29                   29     0
-ff         16                   16     0
-=========  ===================  =====  ==========
+=========  ===================  =====  ==========  ===================  ==========  ===============
+Corner     Transistor channel   Model  code_error  Two-phase channel    Model       dual_code_error
+=========  ===================  =====  ==========  ===================  ==========  ===============
+tt         24                   24     0           4, 34                4, 34       0
+ss         29                   29     0           4, 41                4, 41       0
+ff         16                   16     0           2, 23                2, 23       0
+=========  ===================  =====  ==========  ===================  ==========  ===============
 
 The thresholds of design notes section 6.4, where at ss the channel and the model changed from code 28 to 29 within 1 nA of each other, were found before the bias was redesigned for supply rejection and have not been searched again on it.
 
-The model_sweep bench runs the model over 0 to 3.5 µA in 10 nA steps at each corner in CI and prints the worst residual and the codes that the search never returns. ``make sweep`` runs the same in 1 nA steps, 3501 calibrations a corner, shown below, with parameters from the extracted blocks (design notes, section 6.5). The worst residual there is 32.0 mV at tt, 26.9 mV at ss and 42.9 mV at ff, and every code from 0 to the one returned at 3.5 µA (36, 44 and 24) is returned. In the sign-off run the 10 nA sweep gives 31.1, 26.3 and 42.5 mV with no code missing.
+The model_sweep bench runs the model over 0 to 3.5 µA in 10 nA steps at each corner in CI and prints the worst residual and the codes that the search never returns. It also runs the two-phase mode over the pairs (A, 3.5 µA − A) of the same grid, interleaved and blocked, so that each phase meets every code and one phase often rails the output while the other searches, and prints the worst residual of either phase and the codes that either phase never returns. ``make sweep`` runs the same in 1 nA steps, 3501 calibrations a corner in one phase and 3501 pairs in each schedule, with parameters from the extracted blocks (design notes, section 6.5). The worst residual there is 32.0 mV at tt, 28.0 mV at ss and 42.9 mV at ff in one phase, shown below, and 32.7, 28.4 and 43.0 mV in two phases. Every code from 0 to the one returned at 3.5 µA (36, 44 and 24) is returned in both modes. In the sign-off run the 10 nA sweep gives 31.1, 26.3 and 42.5 mV in one phase and 31.7, 28.4 and 42.5 mV in two, with no code missing.
 
 .. figure:: plots/model_residual.png
 
    Output error after trim against ambient current, model, 1 nA steps
 
-9 Logic
-=======
+10 Logic
+========
 
-hoap_sar holds the search in four phases (armed, settle, search, finished) on flops clocked by the falling edge of clk, with an asynchronous reset. clkc is clk gated by an enable flop that moves only while clk is low. The results of its checks are given in the table below.
+hoap_sar holds the search in four stages (armed, settle, search, finished) on flops clocked by the falling edge of clk, with an asynchronous reset, and the mode in a latch that is open while rst_n is low. Each phase has a code register and a one-hot trial register of its own. clkc is clk gated by an enable flop that moves only while clk is low. The results of its checks are given in the table below.
 
 ==========================  ===============================================  ===========
 Check                       Run                                              Result
 ==========================  ===============================================  ===========
-self-checking bench         sar_bench, 192 calibrations on the model         0 failures
-reset test                  sar_reset, Icarus, cmp unknown in reset          0 unknown
+self-checking bench         sar_bench, 744 calibrations on the model         0 failures
+reset test                  sar_reset, Icarus, cmp, dual and phase unknown   0 unknown
 route                       sar_flow, stock OpenROAD flow                    0 violations
-setup slack, slow / fast    sar_flow, 5 % derate                             499.0 / 499.5 ns
-hold slack, slow / fast     sar_flow, 5 % derate                             0.38 / 0.13 ns
+setup slack, slow / fast    sar_flow, 5 % derate                             498.4 / 499.2 ns
+hold slack, slow / fast     sar_flow, 5 % derate                             0.37 / 0.13 ns
 ==========================  ===============================================  ===========
 
-sar_bench runs the model with ideal parameters (tests/cases/ideal.params) at both sides of the threshold of every code, at a tenth of a step, and checks the code after every falling edge, the six clkc pulses, done and the half-step enable. The flow (scripts/sar_flow.sh) uses the kit's slow_1p08V_125C and fast_1p32V_m40C libraries, and times each corner alone on the routed design with its parasitics. Its die is 10,208 µm² with 108 cells of 1,533 µm².
+sar_bench runs the model with ideal parameters (tests/cases/ideal.params) at both sides of the threshold of every code, at a tenth of a step. In one phase it runs each ambient with phase unknown or moving, which the logic must ignore. In two phases it runs pairs of these ambients, pairs in which one phase rails the output, and the interleaved schedule, the blocked one at every alignment and an irregular one in which a finished phase's slots run without clkc. After every falling edge it checks the code against the trial of the slot's phase, one clkc pulse in each slot whose phase has a trial pending and none in the others, done, the half-step enable and, after done, code following phase. It also resets a two-phase search after each of its first 14 edges, and turns dual over after done in both directions, which must change nothing until the next reset. The flow (scripts/sar_flow.sh) uses the kit's slow_1p08V_125C and fast_1p32V_m40C libraries, and times each corner alone on the routed design with its parasitics. Its constraints take phase from the rising edge of clk, at most 1 µs into the high phase, to the falling edge that samples it, and treat dual as static. The die is 18,042 µm² with 224 cells of 3,442 µm².
 
-10 Layout
+11 Layout
 =========
 
 hoap_core is drawn by layout/hoap_core.tcl with the kit's Magic device generators, 308.7 µm by 200.9 µm (62,024 µm², the area figure of ``signoff run signoff/core.toml -j 2``). The rppd array, which holds the eleven units of R_f with R_b and the five segments of R_x among them, stands at the left edge. The OTA, C_c and a slot of 100 µm by 95 µm for the bias group form the lower row, and the four C_f units lie in a row above the routing channel. All five capacitors of the feedback network and the amplifier are equal cap_cmim units. The bias group occupies 98.3 µm by 90.9 µm of its slot, and the build stops with an error if the group outgrows the slot. The input pair and the K = 4 pair are common-centroid arrays with dummies, and the PMOS mirror of the bias is interleaved with its cascodes and dummies in one column. The core is clean in the kit's KLayout DRC deck, matches its schematic in LVS, and is extracted with capacitances only (signoff/core.toml). In the same run, the loop of the extracted core alone (core_loop) gives 68.6°, 71.5° and 64.9° of phase margin at tt, ss and ff. The own measurement of LU.b gives a worst tie distance of 11.47 µm over 43 N+ areas, and the wide-metal spacing measurement finds no violation over 38 wide-line pairs. On the DAC it gives 5.80 µm over 17 N+ areas and no violation over 432 pairs, and on the comparator 3.10 µm over 11 N+ areas and no violation over 37 pairs.
@@ -284,7 +342,7 @@ hoap_comparator is drawn by layout/hoap_comparator.tcl, 22.0 µm by 35.3 µm (77
 
    hoap_comparator, 22.0 µm by 35.3 µm
 
-11 Not met and not built
+12 Not met and not built
 ========================
 
 Every row of the specification is met. The bias current moves by 0.056 to 0.069 %/V with the supply against the plan's budget of 0.05 %/V, which the amplifier's own rejection covers (design notes, sections 2.2 and 5.16). The drawn DAC's gate line couples about 41 fF to nodes that do not follow vdd, which costs 1.5 dB of supply rejection at ss (design notes, section 8.3).
@@ -293,4 +351,4 @@ The own measurement of LU.b and of the wide-metal spacing rules reads the drawn 
 
 Some transient runs of the comparator stop with "Timestep too small", about one mismatch sample in 150 at ss on the extracted comparator (design notes, sections 3.3 and 6.2). The offset bench runs such a decision once more with a 0.25 ns maximum step, but signoff still counts the sample as a failed run. Every run in CI finishes without a rerun.
 
-The DAC's power-down input is held on, and the channel has no enable yet. The second LED channel with time-multiplexed cancellation is not built.
+The DAC's power-down input is held on, and the channel has no enable yet.

@@ -420,7 +420,9 @@ The DNL at the MSB step has a sigma of 0.0340 LSB, against 0.0336 LSB on the sch
 6.3 Ambient at the MSB threshold
 --------------------------------
 
-At ss the channel's step is about 81.2 nA, so the MSB trial sits on its threshold near 2.60 uA of ambient. The channel bench ran on the extracted core at ss_1v08_0c with 2.58, 2.59, 2.60, 2.61 and 2.62 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=...``). The search ended at code 31, 31, 32, 32 and 32, with trimmed errors of 17.4, 22.9, 15.7, 10.2 and 4.8 mV, every run done at 650 us. A hand rerun of the 2.59 uA case that saved pd shows out at 1.055 V and pd at -0.354 V when the MSB trial begins at 170 us. The input is held by R_f there and does not reach the photodiode's forward clamp, and the trial still recovers and decides correctly within its 78 us.
+With the 75 us clock each trial settles for 73 us, against 78 us before, and the MSB trial starts from an output railed by the ambient during the settling period. At ss the model's parameters from model_cal on the extracted blocks (I_code(32) = 2.5281 uA, V_OS = 4.055 mV, R_f = 544.03 kohm, I_dark = 0.15 nA) put the MSB threshold at 2.5354 uA of ambient. The channel bench ran on the extracted blocks at ss_1v08_0c with 2.515, 2.525, 2.535, 2.545 and 2.555 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=2.515e-6,2.525e-6,2.535e-6,2.545e-6,2.555e-6``). The search ended at codes 31, 31, 32, 32 and 32, with trimmed errors of 14.9, 20.3, 17.2, 11.8 and 6.4 mV, every run done at 610 us. The MSB decision changes between 2.525 and 2.535 uA, at most 10.4 nA below the model's threshold, so the shorter trial still decides the MSB from the railed output. pd was not saved in these runs.
+
+The earlier record, at the 80 us clock on the extracted core alone before the bias was redesigned, ran 2.58 to 2.62 uA around its threshold near 2.60 uA, with the same codes (31, 31, 32, 32, 32). A hand rerun of its 2.59 uA case showed out at 1.055 V and pd at -0.354 V when the MSB trial began, so the input was held by R_f and did not reach the photodiode's forward clamp.
 
 6.4 Model and transistors at the code-29 threshold
 --------------------------------------------------
@@ -468,29 +470,29 @@ ff         16 to 17         2.3141 uA    2.3320 uA  16 at 2.330 uA, 17 at 2.334 
 
 The model now lies within the channel's bracket at every corner, 1 nA wide at ss. At ss with 2.35 uA the model_cal run returns code 28 from both, code_error 0, and 2.35 uA lies 2.6 nA below the model's threshold of code 29 and at least 2 nA below the channel's. The channel run at 2.35 uA (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=2.35e-6``) gives code 28 with a trimmed error of 24.4 mV. The trimmed levels of the channel and the model at 2.350, 2.352 and 2.353 uA agree within 0.02 mV.
 
-The search was run again at ss on the channel with the core, the DAC and the comparator extracted, with the parameters of the ``make sweep`` run of section 6.5 (V_OS 4.055 mV from model_comp). The model, rerun by hand from that run's folder in 0.1 nA steps (``vvp -n model_sweep.vvp +model_params=model.params +from=2.298e-6 +to=2.299e-6 +step=1e-10``), returns code 28 up to 2.2985 uA and code 29 from 2.2986 uA. The channel (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=...``, runs build/threshold29 and build/threshold29b) returns code 28 at 2.2940, 2.2970, 2.2975, 2.2980 and 2.2983 uA and code 29 at 2.2985 and 2.3000 uA, so the two thresholds lie within 0.3 nA of each other. The threshold lies 54 nA below the 2.3526 uA of the earlier record, which predates the redesigned bias and the drawn DAC and comparator. At 2.298 uA the channel's trimmed output and the model's agree within 0.001 mV (375.747 mV).
+The search was run again at ss on the channel with the core, the DAC and the comparator extracted, with the parameters of the ``make sweep`` run of section 6.5 (V_OS 4.055 mV from model_comp). The model, rerun by hand from that run's folder in 0.1 nA steps (``vvp -n model_sweep.vvp +model_params=model.params +from=2.298e-6 +to=2.299e-6 +step=1e-10``), returns code 28 up to 2.2985 uA and code 29 from 2.2986 uA. The channel (``signoff sim signoff/hoap.toml channel --corner ss_1v08_0c --at iamb=...``, runs build/threshold29 and build/threshold29b) returns code 28 at 2.2940, 2.2970, 2.2975, 2.2980 and 2.2983 uA and code 29 at 2.2985 and 2.3000 uA, so the two thresholds lie within 0.3 nA of each other. Both searches ran at the 80 us clock and have not been repeated at 75 us. The threshold lies 54 nA below the 2.3526 uA of the earlier record, which predates the redesigned bias and the drawn DAC and comparator. At 2.298 uA the channel's trimmed output and the model's agree within 0.001 mV (375.747 mV).
 
 6.5 Full model sweep
 --------------------
 
-The model ran over 0 to 3.5 uA of ambient in 1 nA steps, 3501 calibrations at each corner, with parameters from the block simulations at that corner on the extracted core, DAC and comparator and V_OS from model_comp (``make sweep``, which runs ``signoff sim benches/sweep.toml model_sweep_full --out build/sweep -j 3``, 3 min 47 s of wall time for the three corners). The results are given in the table below. No run failed.
+The model ran over 0 to 3.5 uA of ambient in 1 nA steps, 3501 calibrations at each corner, and in the two-phase mode over the pairs (A, 3.5 uA - A) with A on the same grid, interleaved and blocked, 3501 pairs in each schedule, with parameters from the block simulations at that corner on the extracted core, DAC and comparator and V_OS from model_comp (``make sweep``, which runs ``signoff sim benches/sweep.toml model_sweep_full --out build/sweep -j 3``, 6 min 50 s of wall time for the three corners at the 75 us clock). The results are given in the table below, where the two-phase residual is the worst of both phases and both schedules. No run failed.
 
-=========  ==============  ==================  ====================
-Corner     Worst residual  Codes returned      Codes never returned
-=========  ==============  ==================  ====================
-tt         31.95 mV        0 to 36             none
-ss         26.87 mV        0 to 44             none
-ff         42.87 mV        0 to 24             none
-=========  ==============  ==================  ====================
+=========  ==============  ==================  ====================  ===================  ==============================
+Corner     Worst residual  Codes returned      Codes never returned  Two-phase residual   Codes never returned, two-phase
+=========  ==============  ==================  ====================  ===================  ==============================
+tt         31.95 mV        0 to 36             none                  32.66 mV             none
+ss         27.96 mV        0 to 44             none                  28.38 mV             none
+ff         42.87 mV        0 to 24             none                  42.96 mV             none
+=========  ==============  ==================  ====================  ===================  ==============================
 
-On the schematic DAC and comparator, before the bias was redesigned, the same sweep had given 31.24, 27.02 and 39.83 mV. The residual at ff grew with V_OS, which is 9.90 mV on the extracted comparator against 8.35 mV before. The same bench in 10 nA steps (row model_residual in ``signoff run signoff/hoap.toml``) gives 31.12, 26.34 and 42.52 mV. In the earlier record, with the static offset of comp_offset as V_OS the two sweeps had given 25.28, 24.39 and 31.88 mV and 24.89, 22.39 and 31.77 mV, and the residuals grow by about V_OS, because every trim now lands that much higher. With the ideal parameters of tests/cases/ideal.params, three ambients within 3 nA of a code edge (1.600, 3.197 and 3.198 uA) give the neighbouring code, because a trial that starts from a railed output settles only to about 1 mV in its 78 us. The model's tests and sar_bench therefore keep their ambients away from the edges.
+At the 80 us clock the one-phase sweep had given 31.95, 26.87 and 42.87 mV. The 1.1 mV more at ss comes from ambients a few nA above a threshold whose trial, 5 us shorter, starts from a railed output and now ends one code lower. The two-phase sweep at ss is worst where a trial follows the other phase's railed slot (section 9.3). On the schematic DAC and comparator, before the bias was redesigned, the one-phase sweep had given 31.24, 27.02 and 39.83 mV. The residual at ff grew with V_OS, which is 9.90 mV on the extracted comparator against 8.35 mV before. The same bench in 10 nA steps (rows model_residual and model_dual_residual in ``signoff run signoff/hoap.toml``) gives 31.12, 26.34 and 42.52 mV in one phase and 31.73, 28.38 and 42.51 mV in two. In the earlier record, with the static offset of comp_offset as V_OS the two sweeps had given 25.28, 24.39 and 31.88 mV and 24.89, 22.39 and 31.77 mV, and the residuals grow by about V_OS, because every trim now lands that much higher. With the ideal parameters of tests/cases/ideal.params, ambients within 3 nA of a code edge can give the neighbouring code, because a trial that starts from a railed output settles only to about 1.8 mV (3.5 nA) in its 73 us. The model's tests and sar_bench therefore keep their ambients at least 5 nA from the edges.
 
 The model_sweep bench also ran at the two crossings of transistors against passives (``signoff sim benches/crossings.toml model_sweep --corner ...``), on the schematic DAC and comparator before the bias was redesigned, and was not run again. At ss MOS with bcs passives R_f is 445.27 kohm and the step 99.80 nA, and at ff MOS with wcs passives 550.67 kohm and 113.82 nA, so the output step is 44.4 mV and 62.7 mV against 44.0 mV and 61.9 mV at the corners of the same transistors. With V_OS from model_comp (3.32 mV and 8.68 mV) the worst residuals are 25.74 and 42.01 mV, with no code missing, where the static offset had given 21.82 and 31.96 mV.
 
 6.6 Flow run of the logic
 -------------------------
 
-``scripts/sar_flow.sh`` took hoap_sar through the stock flow in 78 s, 43 s of it in the flow itself, with two cores. The routed design has no detailed-route violation, and with a 5 % derate the worst setup slack is 498.96 ns at the slow library corner and 499.46 ns at the fast one, the worst hold slack 0.38 ns and 0.13 ns. The worst hold path at the fast corner runs from the done flop to itself. The die is 10,208 um² with 108 cells of 1,533 um², and the leakage is 83.3 nW at the slow corner and 48.6 nW at the fast one.
+``scripts/sar_flow.sh`` took the two-phase hoap_sar through the stock flow with two cores. The routed design has no detailed-route violation, and with a 5 % derate the worst setup slack is 498.37 ns at the slow library corner and 499.22 ns at the fast one, the worst hold slack 0.37 ns and 0.13 ns. The die is 18,042 um² with 224 cells of 3,442 um², of which 36 flops and the mode latch, and the leakage is 198 nW at the slow corner and 116 nW at the fast one. The one-phase logic before it had a die of 10,208 um² with 108 cells of 1,533 um², and 83.3 nW and 48.6 nW of leakage.
 
 6.7 Start-up over mismatch, a supply dip and a slow ramp
 --------------------------------------------------------
@@ -525,9 +527,11 @@ ff         25.0                    33.8
 7.1 Whole CI run
 ----------------
 
-``.ci/run`` in a fresh clone, with an empty HOME and a copy of the shared documents beside it, took 21 min 44 s of wall time on 8 cores (6,032 s of user time, from ``/usr/bin/time -v``), and ended with SIGNOFF PASS for signoff/comparator.toml, signoff/core.toml, signoff/hoap.toml and signoff/idac.toml. Of this, the rows of signoff/hoap.toml took 509 s and its planted faults 584 s, the rows of signoff/idac.toml 87 s and those of signoff/comparator.toml 67 s. The datasheet's electrical characteristics and the README's table come from this run, and the README's table generated from it equals the one committed.
+The datasheet's electrical characteristics, its two-phase results and the README's table come from ``signoff run signoff/hoap.toml -j 8`` on commit beeddf1, run in the working checkout on 8 cores with the netlists, layouts and logic image that ``make`` had built there. It ended with SIGNOFF PASS, its 34 rows taking 750 s and its six planted faults 660 s. The commits after it change documents, plots and the README table's generator, and no netlist, bench, logic or configuration. The README's table was generated from this run.
 
-The first whole run with the drawn DAC and comparator took 32 min 8 s (7,384 s of user time), with SIGNOFF PASS for all four configurations, but 1,101 s of faults in signoff/hoap.toml. signoff ran the 30 samples of dac_dnl under the fault dac_msb_31_units one after another, at 39 s each with reltol 1e-4. The DNL bench now runs with reltol 1e-3 and trtol 20 (section 4.9), and the run above is the one after that change. The run before the drawn blocks took 16 min 53 s.
+Before the two-phase mode, ``.ci/run`` in a fresh clone with an empty HOME and a copy of the shared documents beside it took 24 min 51 s of wall time on 8 cores (7,155 s of user time, from ``/usr/bin/time -v``), of which the rows of signoff/hoap.toml took 634 s and its planted faults 622 s. A run of the same netlists and benches on commit aa1d17e had taken 21 min 44 s (6,032 s of user time). The first whole run with the drawn DAC and comparator took 32 min 8 s, because signoff ran the 30 samples of dac_dnl under the fault dac_msb_31_units one after another at 39 s each with reltol 1e-4 (section 4.9), and the run before the drawn blocks 16 min 53 s.
+
+The two-phase rows add nine runs of the two-phase channel bench, the blocked pair about twice as long as the others (``signoff sim signoff/hoap.toml channel_dual --corner tt_1v20_27c --at pair=1`` took 121 s of wall time and 120 s of user time), and model_cal now runs the two-phase channel once at each corner after the one-phase one.
 
 8 Drawn DAC and comparator
 ==========================
@@ -605,3 +609,21 @@ ff_1v32_70c  55.6 dB           55.4 dB           0.081 / 0.108
 ===========  ================  ================  ================================
 
 S_IB did not move, and S_DAC at dc fell, so the loss is capacitive. Hand reruns of the ss folder of tia_psrr with parts of the DAC's extracted capacitance taken out located it: the schematic DAC in place of the extracted one gave 54.5 dB, the extracted DAC without any capacitor 54.5 dB, without the 1,172 fF from ibdac to vdd 53.0 dB, and without the 41 fF from ibdac to every other net 54.1 dB. Of those 41 fF, 23 fF go to unnamed nets inside the array, which the extraction does not place, and 11.5 fF to vcd. The gate line's coupling to nodes that do not follow vdd is what the estimated wire loads of the schematic had left out. A vdd shield between the gate line and the unit wiring is the likely mend, and it was not tried. The present layout keeps 2.9 dB of margin on the row at ss.
+
+9 Two-phase mode
+================
+
+9.1 Next state in block-local variables
+---------------------------------------
+
+The first two-phase hoap_sar computed each edge's next codes and trials in packed arrays declared inside the clocked block. Icarus and Yosys' slang reader took it, but the stock flow reads the source with Yosys' own Verilog reader, which stopped with "Failed to detect width of signal access" on next_found. The next state is now computed in an always_comb block on signals of the module, and the flops only register it. Icarus, both Yosys readers and the flow accept it, and sar_bench and sar_reset give the same results as on the first version.
+
+9.2 Mode latch outside the timing report
+----------------------------------------
+
+dual is held by a latch (sg13g2_dllrq_1 after synthesis) that is open while rst_n is low. rst_n is no clock, so OpenSTA found the latch unclocked, and its paths to about 30 flop inputs, up to 1.68 ns long at the slow corner, were unconstrained and missing from the reported slack. The constraints now bound every path from the latch as they bound the release of rst_n (at most 1000 ns, no hold check) and stop with an error unless exactly one such latch is found. dual itself reaches only the latch and is a false path.
+
+9.3 A trial after the other phase's railed slot
+-----------------------------------------------
+
+In the model's two-phase sweep at ss, interleaved, with 0.96 uA in phase A and 2.54 uA in phase B, phase B ends at code 31, although its ambient lies 4.6 nA above the MSB threshold at which one phase ends at 32. During A's MSB trial the DAC's 2.53 uA exceeds A's photocurrent, so out rails low and pd moves away from the virtual ground, and B's MSB trial in the next slot starts from there. Within its 73 us out does not come back to within 2.5 mV (4.6 nA through R_f) of its settled level, so B's decision reads low. A hand rerun of the two-phase channel bench at ss with the same pair (the run folder of pair 1 with the two current parameters changed, run with ngspice in the folder) gave the same codes as the model, 12 and 31, with trimmed errors of 14.3 mV and 28.3 mV, done at 985 us and 42.8 us of settling after a phase edge. The band of ambients around a threshold in which the search may land on either code thus widens from about -5.4 nA to +4.6 nA at ss in the model. The lost code leaves the trimmed output within one step of 0.35 V, and the worst residual of the model's two-phase sweep stays at 28.4 mV at ss, so the design keeps the plain interleaved search. A phase that must not see this could be given a settling slot of its own after the other phase's railed slot, at the cost of the calibration time.

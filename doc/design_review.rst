@@ -54,7 +54,7 @@ The plan was worked through by hand, case by case, before any circuit was drawn.
      - Recovery of pd from the forward clamp takes about 18 us, not 10 us, of the 78 us trial.
      - minor
      - The photodiode model fixes its clamp near -0.55 V.
-     - channel at ss on the extracted core with the ambient from 2.58 to 2.62 uA around the MSB threshold, outside CI, recorded in the design notes, section 6.3.
+     - channel at ss around the MSB threshold, outside CI, run again with all three blocks extracted at the 75 us period, where the trial has 73 us (design notes, section 6.3).
    * - R8
      - The loop load left out C_in, the C_f bottom plates, the R_f substrate capacitance and the second-stage drain.
      - minor
@@ -79,7 +79,7 @@ The plan was worked through by hand, case by case, before any circuit was drawn.
 2 Review of the supply rejection, the drawn DAC and comparator, and the second LED phase
 ==========================================================================================
 
-The later stages were reviewed in the same way before any work on them, against the built design's netlists, benches and notes. The table below gives the five findings with the run or test that covers each, or the part not built yet that will.
+The later stages were reviewed in the same way before any work on them, against the built design's netlists, benches and notes. The table below gives the five findings with the run or test that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -94,12 +94,12 @@ The later stages were reviewed in the same way before any work on them, against 
      - With two phases interleaved, twelve trials of 80 us after the settle period end at 1130 us, beyond the specification's 1 ms.
      - blocks a row
      - clk runs at a 75 us period and, in two-phase mode, the first trial starts at the first falling edge after reset, so done rises by 987 us at the worst clock phase.
-     - Not built yet: the two-phase channel bench at every corner and the MSB threshold case at ss at the 75 us period come with the second LED phase.
+     - The two-phase channel bench channel_dual at every corner with its three photocurrent pairs (rows dual_cal_time, dual_residual, dual_settle and dual_zt), in which every run is done at 985 us, and the MSB threshold case at ss run again at the 75 us period (design notes, section 6.3).
    * - D2
      - Once hoap_idac is extracted, the planted 31-unit MSB group patched into the schematic alone no longer reaches dac_dnl or the model's DAC simulation, and sar_polarity's patch context changes with the two-phase logic.
      - blocks a row
      - A slip in a drawn block goes into its schematic and its layout script alike, built by a target that remakes both; the two-phase logic renames its state register and the polarity patch is remade.
-     - The start-up faults patch xschem/hoap_bias.sch and layout/hoap_core_bias.tcl together, and dac_msb_31_units patches xschem/hoap_idac.sch and layout/hoap_idac.tcl together, each built with ``make -B netlists layout`` (signoff/hoap.toml), so that both entries of the DAC fault fail their rows (dac_dnl and model_missing_codes) with the extracted DAC in place. sar_polarity follows with the two-phase logic, which is not built yet.
+     - The start-up faults patch xschem/hoap_bias.sch and layout/hoap_core_bias.tcl together, and dac_msb_31_units patches xschem/hoap_idac.sch and layout/hoap_idac.tcl together, each built with ``make -B netlists layout`` (signoff/hoap.toml), so that both entries of the DAC fault fail their rows (dac_dnl and model_missing_codes) with the extracted DAC in place. sar_polarity is remade for the two-phase logic, whose state register is named stage, and a new fault phase_swap, which makes code read the other phase's register with dual high, fails sar_bench too.
    * - D3
      - On an extracted comparator at least one of 30 fixed samples stops with "Timestep too small" with about 35 % probability, and a check that cannot run fails.
      - risks comp_offset
@@ -114,7 +114,7 @@ The later stages were reviewed in the same way before any work on them, against 
      - A change of dual after power-up leaves phase B at code 0, and a railed B slot leaves the next A slot unusable.
      - risks the two-phase rows
      - dual is taken while rst_n is low; a change needs a reset, which also recalibrates.
-     - Not built yet: the logic's bench and the reset test with dual changed after done come with the second LED phase.
+     - sar_bench turns dual over one slot after done, in both directions, and checks that code, done and clkc go on as before until the next reset, and that the reset then runs the new mode. sar_reset does the same with dual and phase unknown at power-up.
 
 3 Review of the supply rejection as built and of the start-up repair
 ====================================================================

@@ -234,21 +234,26 @@ def plot_zt():
 # Calibration transient
 # =============================================================================
 
-def plot_calibration():
+def channel_waveforms(bench, out, at, extra, data_name):
+    """A channel bench at tt rerun with its waveforms written out, and the
+    code read from them as the bench reads it, against half the done level."""
     if not os.path.isfile(os.path.join(ROOT, IMAGE)):
         raise PlotError(f"the logic's image {IMAGE} is missing; run make rtl first")
-    out = f"{RUNS}/channel_tt"
-    folder, sim = signoff_sim("channel", TYPICAL, out, at=f"iamb={AMBIENT_A}")
+    folder, sim = signoff_sim(bench, TYPICAL, out, at=at)
     bits = ["v(c5)", "v(c4)", "v(c3)", "v(c2)", "v(c1)", "v(c0)"]
-    saved = ["v(out)", "v(done)", *bits]
-    rerun_record, figures = rerun(folder, out, ["wrdata calibration.txt " + " ".join(saved)],
-                                   ["calibration.txt"])
-    data = read_wrdata(os.path.join(folder, "calibration.txt"))
-    time_us = data["time"] * 1e6
-
-    # code read as the bench reads it, against half the done level
+    saved = ["v(out)", "v(done)", *extra, *bits]
+    rerun_record, figures = rerun(folder, out, [f"wrdata {data_name} " + " ".join(saved)], [data_name])
+    data = read_wrdata(os.path.join(folder, data_name))
     level = data["v(done)"].max() / 2
     code = sum((data[bit] > level).astype(int) << (5 - index) for index, bit in enumerate(bits))
+    record = simulated(TYPICAL, folder, sim, rerun_record, out)
+    return folder, record, figures, data, level, code
+
+
+def plot_calibration():
+    folder, record, figures, data, level, code = channel_waveforms(
+        "channel", f"{RUNS}/channel_tt", f"iamb={AMBIENT_A}", [], "calibration.txt")
+    time_us = data["time"] * 1e6
     if len(np.unique(code)) < 3 or data["v(done)"][-1] < level:
         raise PlotError(f"the code did not move or done did not rise in {relative(folder)}; "
                         "the logic did not run under d_cosim")
@@ -283,7 +288,7 @@ def plot_calibration():
 
     notes = [f"channel bench with 2.35 uA of ambient, final code {code[-1]}, "
              f"done at {figures['t_done_us']:.1f} us, then a 0.5 uA pulse from 950 us"]
-    return size, [simulated(TYPICAL, folder, sim, rerun_record, out)], notes
+    return size, [record], notes
 
 
 # =============================================================================
@@ -291,18 +296,9 @@ def plot_calibration():
 # =============================================================================
 
 def plot_dual():
-    if not os.path.isfile(os.path.join(ROOT, IMAGE)):
-        raise PlotError(f"the logic's image {IMAGE} is missing; run make rtl first")
-    out = f"{RUNS}/channel_dual_tt"
-    folder, sim = signoff_sim("channel_dual", TYPICAL, out, at=f"pair={DUAL_PAIR}")
-    bits = ["v(c5)", "v(c4)", "v(c3)", "v(c2)", "v(c1)", "v(c0)"]
-    saved = ["v(out)", "v(done)", "v(phase)", *bits]
-    rerun_record, figures = rerun(folder, out, ["wrdata dual.txt " + " ".join(saved)], ["dual.txt"])
-    data = read_wrdata(os.path.join(folder, "dual.txt"))
+    folder, record, figures, data, level, code = channel_waveforms(
+        "channel_dual", f"{RUNS}/channel_dual_tt", f"pair={DUAL_PAIR}", ["v(phase)"], "dual.txt")
     time_us = data["time"] * 1e6
-
-    level = data["v(done)"].max() / 2
-    code = sum((data[bit] > level).astype(int) << (5 - index) for index, bit in enumerate(bits))
     phase_b = data["v(phase)"] > level
     if data["v(done)"][-1] < level or not phase_b.any():
         raise PlotError(f"done did not rise or phase never switched in {relative(folder)}")
@@ -336,7 +332,7 @@ def plot_dual():
     notes = [f"two-phase channel bench, pair {DUAL_PAIR}: 0.4 uA in phase A and 3.3 uA in phase B, "
              f"interleaved, final codes {final['A']:.0f} and {final['B']:.0f}, done at "
              f"{figures['t_done_us']:.1f} us, then four phase edges and a 0.5 uA pulse in each phase"]
-    return size, [simulated(TYPICAL, folder, sim, rerun_record, out)], notes
+    return size, [record], notes
 
 
 # =============================================================================

@@ -40,6 +40,10 @@ BLOCKS = {
     "channel_typical":   "hoap_core",
     "channel_corners":   "hoap_core",
     "idd":               "hoap_core",
+    "dual_cal_time":     "hoap_core",
+    "dual_residual":     "hoap_core",
+    "dual_settle":       "hoap_core",
+    "dual_zt":           "hoap_core",
     "dac_dnl":           "hoap_idac",
     "comp_offset":       "hoap_comparator",
 }
