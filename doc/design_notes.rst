@@ -527,11 +527,15 @@ ff         25.0                    33.8
 7.1 Whole CI run
 ----------------
 
-The datasheet's electrical characteristics, its two-phase results and the README's table come from ``signoff run signoff/hoap.toml -j 8`` on commit beeddf1, run in the working checkout on 8 cores with the netlists, layouts and logic image that ``make`` had built there. It ended with SIGNOFF PASS, its 34 rows taking 750 s and its six planted faults 660 s. The commits after it change documents, plots and the README table's generator, and no netlist, bench, logic or configuration. The README's table was generated from this run.
+The datasheet's electrical characteristics, its two-phase results and the README's table come from ``signoff run signoff/hoap.toml -j 8`` on commit beeddf1, run in the working checkout on 8 cores with the netlists, layouts and logic image that ``make`` had built there. It ended with SIGNOFF PASS, its 34 rows taking 750 s and its six planted faults 660 s. The commits after it change documents, plots, the plot script and the README table's generator, and no netlist, bench, logic or configuration. The README's table was generated from this run.
 
 Before the two-phase mode, ``.ci/run`` in a fresh clone with an empty HOME and a copy of the shared documents beside it took 24 min 51 s of wall time on 8 cores (7,155 s of user time, from ``/usr/bin/time -v``), of which the rows of signoff/hoap.toml took 634 s and its planted faults 622 s. A run of the same netlists and benches on commit aa1d17e had taken 21 min 44 s (6,032 s of user time). The first whole run with the drawn DAC and comparator took 32 min 8 s, because signoff ran the 30 samples of dac_dnl under the fault dac_msb_31_units one after another at 39 s each with reltol 1e-4 (section 4.9), and the run before the drawn blocks 16 min 53 s.
 
-The two-phase rows add nine runs of the two-phase channel bench, the blocked pair about twice as long as the others (``signoff sim signoff/hoap.toml channel_dual --corner tt_1v20_27c --at pair=1`` took 121 s of wall time and 120 s of user time), and model_cal now runs the two-phase channel once at each corner after the one-phase one.
+``.ci/run`` in a fresh clone of commit 116ca54, with an empty HOME and a copy of the shared documents beside it, took 29 min 3 s of wall time on 8 cores (9,103 s of user time, from ``/usr/bin/time -v``), and ended with SIGNOFF PASS for signoff/comparator.toml, signoff/core.toml, signoff/hoap.toml and signoff/idac.toml. Of this, the rows of signoff/hoap.toml took 805 s and its planted faults 650 s, the rows of signoff/idac.toml 103 s and those of signoff/comparator.toml 96 s. Its values.csv of signoff/hoap.toml equals, line for line, the one of the run on beeddf1 above, and the README's table generated from it equals the one committed. The run stays under 30 minutes by less than one minute.
+
+The two-phase rows add nine runs of the two-phase channel bench, and model_cal now runs the two-phase channel once at each corner after the one-phase one. Alone, ``signoff sim signoff/hoap.toml channel_dual --corner tt_1v20_27c --at pair=1`` took 121 s of wall time and 120 s of user time. The blocked pair simulates about twice as long, but its slots after calibration are quiet, and in the CI run it took 121 s to 136 s against 107 s to 128 s for the interleaved pairs.
+
+In that run the rows' 129 runs took 6,082 s in all, measured from each run folder's creation to its last file, so 8 cores need at least 760 s for them against the 805 s taken. signoff starts the runs in the order of the rows, the locked rows first, so the two-phase runs and the model sweep started last, 430 s to 670 s into the rows. The longest runs were those of model_cal, 353 s to 393 s. At ss its block simulations took 206 s, of which 94 s for the comparator's trip-point search model_comp, which model_sweep repeats, the one-phase channel 60 s and the two-phase channel 127 s. Of the planted faults, dac_msb_31_units took 650 s, because it runs the 30 samples of dac_dnl one after another, and dac_msb_31_units_model 618 s, because it runs model_sweep at the three corners one after another.
 
 8 Drawn DAC and comparator
 ==========================

@@ -149,7 +149,7 @@ The build and the runs are driven by make, as shown in the table below.
 | `make readme-table` | writes the results table below from the last whole run of signoff/hoap.toml        |
 | `make test`      | runs the own tests and the own rule measurement on the three drawn blocks, then `signoff run` whole on every configuration in signoff/ |
 
-`.ci/run` checks the tools and calls `make test`, which took 21 min 44 s of wall time in a fresh clone with an empty HOME on 8 cores (design notes, section 7.1). `make test` ends by printing signoff/pending.
+`.ci/run` checks the tools and calls `make test`, which took 29 min 3 s of wall time in a fresh clone with an empty HOME on 8 cores (design notes, section 7.1). `make test` ends by printing signoff/pending.
 
 ## 6 Sign-off
 
