@@ -1,7 +1,6 @@
 Hoap channel in the two-phase mode: calibration, phase edges and pulses
 * -----------------------------------------------------------------------------
-* channel_dual.sp   whole channel with the logic, dual at 1, one photocurrent
-*                   pair following the phase schedule
+* channel_dual.sp   whole channel in the two-phase mode
 * -----------------------------------------------------------------------------
 
 .include ../spice/hoap_afe.spice

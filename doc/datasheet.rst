@@ -125,7 +125,7 @@ comparator offset sigma, mV                            2.31      ≤ 10         
 two-phase calibration done, µs     985.0     985.0     985.0     ≤ 1000 (own row)   extracted
 two-phase output error, mV         13.3      14.2      35.3      ≤ 100 (own row)    extracted
 settling after a phase edge, µs    23.5      37.2      38.5      ≤ 60 (own row)     extracted
-two-phase pulse Z_T, kΩ            450.6     496.4     544.0     375 to 625 (own)   extracted
+two-phase pulse Z_T, kΩ            450.6     496.3     544.0     375 to 625 (own)   extracted
 model code against transistors     0         0         0         ≤ 1 LSB            model
 model residual, 10 nA sweep, mV    26.3      31.1      42.5      ≤ 100 (own row)    model
 codes never returned               0         0         0         0 (own row)        model
@@ -239,12 +239,12 @@ Corner   Pair (µA)     Codes      Error, mV        Settling    Z_T, kΩ
 =======  ============  =========  ===============  ==========  =================
 tt       0.4, 3.3      4, 34      14.2, 0.3        37.2 µs     496.8, 496.4
 tt       3.3, 0.4      34, 4      0.3, 14.2        37.2 µs     496.8, 496.4
-tt       1.7, 1.75     17, 18     13.3, 9.4        23.5 µs     496.4, 496.4
-ss       0.4, 3.3      4, 41      24.8, 12.0       38.5 µs     544.1, 542.6
+tt       1.7, 1.75     17, 18     13.3, 9.4        23.5 µs     496.4, 496.3
+ss       0.4, 3.3      4, 41      24.8, 12.0       38.5 µs     544.0, 542.6
 ss       3.3, 0.4      41, 4      12.0, 24.8       38.5 µs     544.0, 542.7
 ss       1.7, 1.75     21, 22     1.2, 14.5        23.6 µs     542.7, 542.6
 ff       0.4, 3.3      2, 23      28.9, 16.1       23.6 µs     450.7, 450.6
-ff       3.3, 0.4      23, 2      16.1, 28.9       23.6 µs     450.7, 450.7
+ff       3.3, 0.4      23, 2      16.1, 28.9       23.6 µs     450.7, 450.6
 ff       1.7, 1.75     11, 12     35.3, 6.5        24.1 µs     450.7, 450.6
 =======  ============  =========  ===============  ==========  =================
 

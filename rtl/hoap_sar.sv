@@ -76,7 +76,7 @@ module hoap_sar (
 
     // Search sequence
     // One phase waits a settling period after release. Two phases start both
-    // searches at the first edge, because the bias has settled by then. code
+    // searches at the first edge, as the bias settles early in that slot. code
     // shows the register of the slot's phase, and clkc runs in the slot only
     // while that phase has a trial pending.
     always_ff @(negedge clk or negedge rst_n) begin
